@@ -1,0 +1,59 @@
+from dataclasses import dataclass
+
+# Magic's internal unit for sky130A (magscale 1 2)
+DBU_UM = 0.005
+MANUFACTURING_GRID = 1
+DEVICE_GRID = 2
+
+
+class ParameterError(ValueError):
+    def __init__(self, parameter, message):
+        super().__init__(f"{parameter}: {message}")
+        self.parameter = parameter
+
+
+@dataclass(frozen=True)
+class Mos:
+    model: str
+    polarity: str
+    wmin: float
+    lmin: float
+    # generator offsets in dbu, read from saved unit cells drawn with topc 0 botc 1
+    channel_centre: int
+    pad_far: int
+    pad_near: int
+
+    @property
+    def gencell(self):
+        return f"sky130::sky130_fd_pr__{self.model}"
+
+
+MOS = {
+    "nfet_01v8": Mos("nfet_01v8", "n", 0.42, 0.15, 31, 78, 32),
+    "nfet_01v8_lvt": Mos("nfet_01v8_lvt", "n", 0.42, 0.15, 31, 78, 32),
+    "pfet_01v8": Mos("pfet_01v8", "p", 0.42, 0.15, 36, 87, 41),
+    "pfet_01v8_lvt": Mos("pfet_01v8_lvt", "p", 0.42, 0.35, 36, 87, 41),
+}
+
+
+def mos(name):
+    if name not in MOS:
+        raise ParameterError("device", f"unknown device '{name}'; known: {', '.join(sorted(MOS))}")
+    return MOS[name]
+
+
+def to_dbu(parameter, value, grid=MANUFACTURING_GRID):
+    """Convert um to Magic internal units, refusing values off the grid."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ParameterError(parameter, f"'{value}' is not a number") from None
+    units = round(value / DBU_UM)
+    if abs(units * DBU_UM - value) > 1e-9:
+        raise ParameterError(parameter, f"{value} um is off the {DBU_UM} um manufacturing grid")
+    if units % grid:
+        raise ParameterError(
+            parameter,
+            f"{value} um is not a multiple of {grid * DBU_UM:.3f} um; the generator centres the device "
+            "on its origin, so half of this size would fall off the manufacturing grid")
+    return units

@@ -1,0 +1,162 @@
+import os
+import re
+import shutil
+import struct
+import subprocess
+from pathlib import Path
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+DONE = "cuecell-done"
+DRC_COUNT = "cuecell-drc-count"
+
+
+class TclScript:
+    """Magic Tcl for one top cell, in internal units."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = [
+            "drc off",
+            f"load {cell} -silent",
+        ]
+        self.units = {}
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def unit(self, gencell, parameters):
+        """Make a generator cell once and return the Tcl variable that holds its name."""
+        key = (gencell, tuple(parameters.items()))
+        if key not in self.units:
+            variable = f"unit{len(self.units)}"
+            words = " ".join(f"{name} {value}" for name, value in parameters.items())
+            self.add(f"set {variable} [magic::gencell_makecell {gencell} {words}]")
+            self.units[key] = variable
+        return self.units[key]
+
+    def place(self, variable, x, y, flipped=False):
+        orientation = " v" if flipped else ""
+        self.add(f"getcell ${variable}{orientation} child 0 0 parent {x} {y}")
+
+    def paint(self, layer, rect):
+        x1, y1, x2, y2 = rect
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"empty {layer} rectangle {rect}")
+        self.add(f"box {x1} {y1} {x2} {y2}")
+        self.add(f"paint {layer}")
+
+    def port(self, net, layer, rect, index):
+        x1, y1, x2, y2 = rect
+        self.add(f"box {x1} {y1} {x2} {y2}")
+        self.add(f"label {net} FreeSans 80 0 0 0 c {layer}")
+        self.add(f"port make {index}")
+
+    def text(self, gds_path):
+        body = [
+            *self.lines[:2],
+            # generator calls change the snap setting, so make every unit first
+            *[line for line in self.lines[2:] if line.startswith("set unit")],
+            "snap internal",
+            "edit",
+            *[line for line in self.lines[2:] if not line.startswith("set unit")],
+            "select top cell",
+            "drc style drc(full)",
+            "drc on",
+            "drc check",
+            "drc catchup",
+            f'puts "{DRC_COUNT} [drc list count total]"',
+            'puts "cuecell-drc-why [drc listall why]"',
+            f"save {self.cell}",
+            "writeall force",
+            "gds datestamp 0",
+            f"gds write {gds_path}",
+        ]
+        indented = "\n".join(f"    {line}" for line in body)
+        return (
+            "if {[catch {\n"
+            f"{indented}\n"
+            "} message]} {\n"
+            '    puts "cuecell-tcl-error $message"\n'
+            "} else {\n"
+            f'    puts "{DONE}"\n'
+            "}\n"
+            "quit -noprompt\n"
+        )
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set")
+    rc = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise MagicError(f"no Magic start-up file at {rc}")
+    return rc
+
+
+def run(script, run_dir):
+    """Run a TclScript in batch in its own folder and return the GDS path."""
+    run_dir = Path(run_dir)
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    gds = run_dir / f"{script.cell}.gds"
+    tcl = run_dir / f"{script.cell}.tcl"
+    tcl.write_text(script.text(gds.name))
+
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name],
+        cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (run_dir / "magic.out").write_text(output)
+    check_output(output, script.cell)
+    if result.returncode != 0:
+        raise MagicError(f"{script.cell}: magic exited with {result.returncode}\n{tail(output)}")
+    if not gds.is_file():
+        raise MagicError(f"{script.cell}: magic wrote no GDS\n{tail(output)}")
+    clear_dates(gds)
+    return gds
+
+
+def clear_dates(gds):
+    """Zero the library and structure dates, which Magic sets to the time of writing."""
+    data = bytearray(Path(gds).read_bytes())
+    offset = 0
+    while offset + 4 <= len(data):
+        length = struct.unpack(">H", data[offset:offset + 2])[0]
+        if length < 4 or offset + length > len(data):
+            raise MagicError(f"{gds}: broken GDS record at byte {offset}")
+        # BGNLIB and BGNSTR carry two dates of six 16-bit words
+        if data[offset + 2] in (0x01, 0x05) and length == 28:
+            data[offset + 4:offset + 28] = struct.pack(">12h", 70, 1, 1, 0, 0, 0, 70, 1, 1, 0, 0, 0)
+        if data[offset + 2] == 0x04:
+            break
+        offset += length
+    Path(gds).write_bytes(bytes(data))
+
+
+def check_output(output, cell):
+    for line in output.splitlines():
+        if line.startswith("cuecell-tcl-error"):
+            raise MagicError(f"{cell}: {line[len('cuecell-tcl-error '):]}")
+    errors = [line for line in output.splitlines() if re.match(r"(Error|.*[Ee]rror:)", line)]
+    if errors:
+        raise MagicError(f"{cell}: " + "\n".join(errors))
+    if DONE not in output.split():
+        raise MagicError(f"{cell}: the Magic script did not finish\n{tail(output)}")
+    counts = re.findall(rf"^{DRC_COUNT} (\S+)$", output, re.MULTILINE)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise MagicError(f"{cell}: no DRC count in Magic's output")
+    if int(counts[0]) != 0:
+        why = re.findall(r"^cuecell-drc-why (.*)$", output, re.MULTILINE)
+        raise MagicError(f"{cell}: {counts[0]} Magic DRC errors: {why[0] if why else ''}")
+
+
+def tail(output, lines=20):
+    return "\n".join(output.splitlines()[-lines:])

@@ -1,0 +1,284 @@
+import re
+from dataclasses import dataclass
+from fractions import Fraction
+
+from .kit import DEVICE_GRID, ParameterError, mos, to_dbu
+
+# routing in dbu (5 nm)
+STRIP = 46
+VIA = 52
+VIA_PAD = 64
+TRACK = 80
+TRACK_PITCH = 120
+MARGIN = 60
+DIFF_EXTENSION = 58
+DIFF_GAP = 54
+STRIP_OFFSET = 29
+TAP = 82
+TAP_CONTACT = 34
+TAP_CONTACT_STOP = 110
+MCON = 34
+MCON_PAD = 58
+NWELL_ENCLOSURE = 40
+
+
+@dataclass(frozen=True)
+class Terminals:
+    name: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class Track:
+    net: str
+    rect: tuple
+
+
+class CommonCentroidPair:
+    """Unit devices of one kind placed from a pattern, each routed to its own nets."""
+
+    def __init__(self, device, w, l, pattern, devices, rail):
+        self.mos = mos(device)
+        self.w = to_dbu("w", w, DEVICE_GRID)
+        self.l = to_dbu("l", l, DEVICE_GRID)
+        if self.w < to_dbu("w", self.mos.wmin):
+            raise ParameterError("w", f"{w} um is below the minimum width {self.mos.wmin} um of {device}")
+        if self.l < to_dbu("l", self.mos.lmin):
+            raise ParameterError("l", f"{l} um is below the minimum length {self.mos.lmin} um of {device}")
+        self.rows = parse_pattern(pattern, devices)
+        if not rail:
+            raise ParameterError("rail", "a rail net is needed for the dummies")
+        self.devices = dict(devices)
+        self.rail = rail
+        self.w_um = float(w)
+        self.l_um = float(l)
+
+    # pattern helpers
+    def units(self, letter):
+        return sum(row.count(letter) for row in self.rows)
+
+    def matched_sets(self, name):
+        letters = sorted(self.devices)
+        if len(letters) < 2:
+            return []
+        members = [self.devices[letter] for letter in letters]
+        if len({member.gate for member in members}) == len(members):
+            told_apart_by = "gate"
+        elif len({member.drain for member in members}) == len(members):
+            told_apart_by = "drain"
+        else:
+            raise ParameterError("devices", "matched devices share both gate and drain")
+        return [{
+            "name": name,
+            "kind": "mos",
+            "told_apart_by": told_apart_by,
+            "members": [{
+                "name": member.name,
+                "drain": member.drain,
+                "gate": member.gate,
+                "source": member.source,
+                "body": self.rail,
+            } for member in members],
+        }]
+
+    # layout
+    def grid(self):
+        width = len(self.rows[0]) + 2
+        rows = ["D" * width] if len(self.rows) > 1 else []
+        rows += [f"D{row}D" for row in self.rows]
+        if len(self.rows) > 1:
+            rows.append("D" * width)
+        return rows
+
+    def terminals(self, letter):
+        if letter == "D":
+            return Terminals("dummy", self.rail, self.rail, self.rail)
+        return self.devices[letter]
+
+    def draw(self, script, rects=None):
+        """Emit the array into the script's top cell and return each net's track rectangles."""
+        kind = self.mos
+        half_l = self.l // 2
+        half_w = self.w // 2
+        pitch = self.l + 2 * DIFF_EXTENSION + DIFF_GAP
+        rows = self.grid()
+        columns = len(rows[0])
+        strip_x = half_l + STRIP_OFFSET
+        left_edge = -(half_l + DIFF_EXTENSION)
+        right_edge = (columns - 1) * pitch + half_l + DIFF_EXTENSION
+        jumper_left = left_edge - MARGIN - VIA // 2
+        jumper_right = right_edge + MARGIN + VIA // 2
+        unit = script.unit(kind.gencell, {
+            "w": self.w_um, "l": self.l_um, "nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1})
+        painted = [] if rects is None else rects
+
+        def paint(layer, rect):
+            script.paint(layer, rect)
+            painted.append((layer, rect))
+
+        def stack(nets, top):
+            centres = {net: top - MARGIN - TRACK // 2 - index * TRACK_PITCH for index, net in enumerate(nets)}
+            return centres, top - MARGIN - len(nets) * TRACK_PITCH + (TRACK_PITCH - TRACK)
+
+        # vertical plan, top down
+        tracks = []
+        strips = []
+        taps = []
+        y = 0
+        for index, row in enumerate(rows):
+            flipped = index % 2 == 1
+            cells = [self.terminals(letter) for letter in row]
+            signal_sd = sorted({net for cell in cells for net in (cell.drain, cell.source)} - {self.rail})
+            signal_gates = sorted({cell.gate for cell in cells} - {self.rail})
+
+            if not flipped:
+                sd, y = stack(signal_sd + [self.rail], y)
+                channel_top = y - MARGIN
+                channel_bottom = channel_top - self.w
+                gates, y = stack(signal_gates + [self.rail], channel_bottom - kind.pad_far)
+                origin = channel_bottom - kind.channel_centre + half_w
+                sd_end, gate_end = channel_top, channel_bottom - kind.pad_near
+            else:
+                gates, y = stack([self.rail] + signal_gates, y)
+                channel_top = y - MARGIN - kind.pad_far
+                channel_bottom = channel_top - self.w
+                sd, y = stack(signal_sd + [self.rail], channel_bottom)
+                origin = channel_top + kind.channel_centre - half_w
+                sd_end, gate_end = channel_bottom, channel_top + kind.pad_near
+
+            for net, centre in list(sd.items()) + list(gates.items()):
+                tracks.append((net, centre))
+            for column, cell in enumerate(cells):
+                x = column * pitch
+                script.place(unit, x, origin, flipped)
+                strips.append((x - strip_x, sd_end, sd[cell.source]))
+                strips.append((x + strip_x, sd_end, sd[cell.drain]))
+                strips.append((x, gate_end, gates[cell.gate]))
+
+            # tap strip under every downward gate channel
+            if not flipped:
+                top = y - MARGIN
+                taps.append((top - TAP, top, gates[self.rail]))
+                y = top - TAP
+
+        # units' source, drain and gate strips with a via at their track
+        for x, end, centre in strips:
+            if centre < end:
+                paint("metal1", (x - STRIP // 2, centre - VIA_PAD // 2, x + STRIP // 2, end + 10))
+            else:
+                paint("metal1", (x - STRIP // 2, end - 10, x + STRIP // 2, centre + VIA_PAD // 2))
+            self.via(paint, x, centre)
+
+        # connector columns for nets with several tracks
+        by_net = {}
+        for net, centre in tracks:
+            by_net.setdefault(net, []).append(centre)
+        shared = [self.rail] + sorted(net for net, centres in by_net.items()
+                                      if len(centres) > 1 and net != self.rail)
+        column_x = {net: jumper_right + (index + 1) * TRACK_PITCH for index, net in enumerate(shared)}
+        for net, x in column_x.items():
+            centres = by_net[net]
+            paint("metal1", (x - VIA // 2, min(centres) - VIA_PAD // 2, x + VIA // 2, max(centres) + VIA_PAD // 2))
+            for centre in centres:
+                self.via(paint, x, centre)
+
+        # tracks
+        result = {}
+        inner_left = -strip_x - VIA // 2 - MARGIN
+        for net, centre in tracks:
+            left = jumper_left - VIA // 2 - MARGIN if net == self.rail else inner_left
+            if net in column_x:
+                right = column_x[net] + VIA // 2 + MARGIN
+            else:
+                right = (columns - 1) * pitch + strip_x + VIA // 2 + MARGIN
+            rect = (left, centre - TRACK // 2, right, centre + TRACK // 2)
+            paint("metal2", rect)
+            result.setdefault(net, []).append(rect)
+
+        # body taps, tied to the rail tracks next to them
+        tap, contact = ("psubdiff", "psubdiffcont") if kind.polarity == "n" else ("nsubdiff", "nsubdiffcont")
+        for bottom, top, rail_centre in taps:
+            left, right = jumper_left - VIA // 2, jumper_right + VIA // 2
+            middle = (bottom + top) // 2
+            paint(tap, (left, bottom, right, top))
+            paint("locali", (left, bottom, right, top))
+            paint(contact, (left + TAP_CONTACT_STOP, middle - TAP_CONTACT // 2,
+                            right - TAP_CONTACT_STOP, middle + TAP_CONTACT // 2))
+            below = [centre for net, centre in tracks
+                     if net == self.rail and bottom - MARGIN - TRACK < centre < bottom]
+            jumper_bottom = below[0] - VIA_PAD // 2 if below else middle - MCON_PAD // 2
+            for x in (jumper_left, jumper_right):
+                paint("viali", (x - MCON // 2, middle - MCON // 2, x + MCON // 2, middle + MCON // 2))
+                paint("metal1", (x - VIA // 2, jumper_bottom, x + VIA // 2, rail_centre + VIA_PAD // 2))
+                for centre in [rail_centre] + below:
+                    self.via(paint, x, centre)
+
+        box = bounding_box([rect for _, rect in painted])
+        if kind.polarity == "p":
+            x1, y1, x2, y2 = box
+            well = (x1 - NWELL_ENCLOSURE, y1 - NWELL_ENCLOSURE, x2 + NWELL_ENCLOSURE, y2 + NWELL_ENCLOSURE)
+            paint("nwell", well)
+        self.bbox = bounding_box([rect for _, rect in painted] + [(left_edge, y, right_edge, 0)])
+        self.tracks = result
+        return result
+
+    @staticmethod
+    def via(paint, x, y):
+        paint("metal1", (x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2))
+        paint("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+
+    def label(self, script, order):
+        """Label each net on its first track, with ports numbered in the given order."""
+        for index, net in enumerate(order, start=1):
+            if net not in self.tracks:
+                raise ParameterError("ports", f"net {net} is not a terminal of this array")
+            script.port(net, "metal2", self.tracks[net][0], index)
+
+
+def bounding_box(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def ordered(nets, rail):
+    """Signal nets in name order, then the rail, which sits next to the tap strip."""
+    return sorted(net for net in nets if net != rail) + ([rail] if rail in nets else [])
+
+
+def parse_pattern(pattern, devices):
+    if not isinstance(pattern, str) or not pattern:
+        raise ParameterError("pattern", "an empty pattern")
+    rows = pattern.split("/")
+    if any(not re.fullmatch(r"[A-Z]+", row) for row in rows):
+        raise ParameterError("pattern", f"'{pattern}' must be rows of capital letters joined by '/'")
+    if len({len(row) for row in rows}) != 1:
+        raise ParameterError("pattern", f"rows of '{pattern}' differ in length")
+    if "D" in pattern:
+        raise ParameterError("pattern", "'D' is the dummy, which is placed automatically")
+    letters = set(pattern) - {"/"}
+    unknown = sorted(letters - set(devices))
+    if unknown:
+        raise ParameterError("pattern", f"letter {', '.join(unknown)} of '{pattern}' has no device")
+    unused = sorted(set(devices) - letters)
+    if unused:
+        raise ParameterError("devices", f"device {', '.join(unused)} has no unit in '{pattern}'")
+    for letter, terminals in devices.items():
+        if not isinstance(terminals, Terminals):
+            raise ParameterError("devices", f"device {letter} needs Terminals")
+
+    centroids = {}
+    for letter in sorted(letters):
+        places = [(column, row) for row, text in enumerate(rows) for column, found in enumerate(text)
+                  if found == letter]
+        count = len(places)
+        centroids[letter] = (Fraction(sum(p[0] for p in places), count),
+                             Fraction(sum(p[1] for p in places), count))
+    first = next(iter(centroids.values()))
+    for letter, centroid in centroids.items():
+        if centroid != first:
+            raise ParameterError(
+                "pattern", f"the centroid of {letter} in '{pattern}' is at "
+                f"({float(centroid[0])}, {float(centroid[1])}), not at ({float(first[0])}, {float(first[1])})")
+    return rows

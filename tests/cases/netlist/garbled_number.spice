@@ -1,0 +1,4 @@
+.subckt demo_input XA XB INP INN VSS
+XM1A XA INP VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=1 nf=1 mult=2 m=2
+XM1B XB INN VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=1.0.5 nf=1 mult=2 m=2
+.ends
