@@ -65,7 +65,7 @@ def test_exact_value():
 
 
 def test_case_log_values():
-    currents = parse_currents((CASES / "run.log").read_text())
+    currents = parse_currents((CASES / "run.out").read_text())
     assert set_mismatches(declarations(), currents) == [
         ("gm_input_pair", "M1", pytest.approx(0.0499875031, rel=1e-9)),
         ("gm_regulator_pair", "M3", pytest.approx(0.0800320128, rel=1e-9)),
@@ -117,19 +117,19 @@ def test_worst_within_cell(first_second, other_second, worst):
 # bad measurements
 
 @pytest.mark.parametrize("log, message", [
-    ("missing_member.log", "not measured: gm_regulator_pair M3 M3B"),
-    ("missing_set.log", "not measured: gm_regulator_pair M3 M3A"),
-    ("extra_member.log", "not declared: gm_input_pair M1 M1C"),
-    ("extra_set.log", "not declared: gm_regulator_pair M4 M4A"),
-    ("extra_cell.log", "not declared: gm_cell M1 M1A"),
-    ("short_line.log", "expected 'match CELL SET MEMBER CURRENT'"),
-    ("assignment.log", "expected 'match CELL SET MEMBER CURRENT'"),
-    ("bad_number.log", "is not a number"),
-    ("duplicate.log", "measured twice"),
-    ("zero.log", "zero current"),
-    ("nan.log", "not finite"),
-    ("infinite.log", "not finite"),
-    ("opposite_sign.log", "opposite sign"),
+    ("missing_member.out", "not measured: gm_regulator_pair M3 M3B"),
+    ("missing_set.out", "not measured: gm_regulator_pair M3 M3A"),
+    ("extra_member.out", "not declared: gm_input_pair M1 M1C"),
+    ("extra_set.out", "not declared: gm_regulator_pair M4 M4A"),
+    ("extra_cell.out", "not declared: gm_cell M1 M1A"),
+    ("short_line.out", "expected 'match CELL SET MEMBER CURRENT'"),
+    ("assignment.out", "expected 'match CELL SET MEMBER CURRENT'"),
+    ("bad_number.out", "is not a number"),
+    ("duplicate.out", "measured twice"),
+    ("zero.out", "zero current"),
+    ("nan.out", "not finite"),
+    ("infinite.out", "not finite"),
+    ("opposite_sign.out", "opposite sign"),
 ])
 def test_bad_log_fails(log, message):
     with pytest.raises(MatchError, match=message):
@@ -159,7 +159,7 @@ def project(tmp_path):
     shutil.copytree(LAYOUT, tmp_path / "build" / "layout")
     run = tmp_path / "run"
     run.mkdir()
-    shutil.copy(CASES / "run.log", run / "run.log")
+    shutil.copy(CASES / "run.out", run / "run.log")
     return tmp_path
 
 
@@ -180,7 +180,7 @@ def test_end_to_end(project):
 
 
 def test_end_to_end_failure(project):
-    shutil.copy(CASES / "logs" / "missing_member.log", project / "run" / "run.log")
+    shutil.copy(CASES / "logs" / "missing_member.out", project / "run" / "run.log")
     result = run_module(project, CELLS, project / "run")
     assert result.returncode != 0
     assert "=" not in result.stdout
