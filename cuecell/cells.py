@@ -11,6 +11,8 @@ RING_CLEARANCE = 80
 
 def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
     """A common-centroid pair of schematic devices inside a guard ring tied to its rail."""
+    if len(members) < 2:
+        raise ParameterError("members", f"{cell} needs at least two matched devices")
     chosen = {}
     for letter, name in members.items():
         if name not in devices:

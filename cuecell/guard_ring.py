@@ -31,7 +31,7 @@ class GuardRing:
             if x1 > need[0] or y1 > need[1] or x2 < need[2] or y2 < need[3]:
                 raise ParameterError(
                     "box", f"{box} does not hold the enclosed shapes with {MIN_CLEARANCE * 0.005:.2f} um "
-                    f"clearance; it needs at least {tuple(v * 0.005 for v in need)}")
+                    f"clearance; it needs at least ({', '.join(f'{v * 0.005:.3f}' for v in need)})")
         self.tap = tap
         self.net = net
 

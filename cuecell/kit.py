@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 # Magic's internal unit for sky130A (magscale 1 2)
@@ -48,6 +49,8 @@ def to_dbu(parameter, value, grid=MANUFACTURING_GRID):
         value = float(value)
     except (TypeError, ValueError):
         raise ParameterError(parameter, f"'{value}' is not a number") from None
+    if not math.isfinite(value):
+        raise ParameterError(parameter, f"'{value}' is not a number")
     units = round(value / DBU_UM)
     if abs(units * DBU_UM - value) > 1e-9:
         raise ParameterError(parameter, f"{value} um is off the {DBU_UM} um manufacturing grid")

@@ -13,6 +13,14 @@ class MagicError(RuntimeError):
 DONE = "cuecell-done"
 DRC_COUNT = "cuecell-drc-count"
 
+# messages Magic prints on stderr in a good batch run
+HARMLESS = (
+    "Warning:  snap setting is also changing units.",
+    "and may be removed in the future.",
+    "change units before setting snap",
+    "Box tool must be present",
+)
+
 
 class TclScript:
     """Magic Tcl for one top cell, in internal units."""
@@ -61,7 +69,6 @@ class TclScript:
             # generator calls change the snap setting, so make every unit first
             *[line for line in self.lines[2:] if line.startswith("set unit")],
             "snap internal",
-            "edit",
             *[line for line in self.lines[2:] if not line.startswith("set unit")],
             "select top cell",
             "drc style drc(full)",
@@ -69,9 +76,12 @@ class TclScript:
             "drc check",
             "drc catchup",
             f'puts "{DRC_COUNT} [drc list count total]"',
-            'puts "cuecell-drc-why [drc listall why]"',
+            'puts "cuecell-drc-why"',
+            "select top cell",
+            "drc why",
+            'puts "cuecell-drc-why-end"',
             f"save {self.cell}",
-            "writeall force",
+            'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
             "gds datestamp 0",
             f"gds write {gds_path}",
         ]
@@ -103,6 +113,7 @@ def run(script, run_dir):
     run_dir = Path(run_dir)
     if shutil.which("magic") is None:
         raise MagicError("magic is not on PATH")
+    rc = magicrc()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -111,51 +122,56 @@ def run(script, run_dir):
     tcl.write_text(script.text(gds.name))
 
     result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name],
         cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (run_dir / "magic.out").write_text(output)
-    check_output(output, script.cell)
+    (run_dir / "magic.out").write_text(result.stdout + result.stderr)
+    check_output(result.stdout, result.stderr, script.cell)
     if result.returncode != 0:
-        raise MagicError(f"{script.cell}: magic exited with {result.returncode}\n{tail(output)}")
+        raise MagicError(f"{script.cell}: magic exited with {result.returncode}\n{tail(result.stderr)}")
     if not gds.is_file():
-        raise MagicError(f"{script.cell}: magic wrote no GDS\n{tail(output)}")
+        raise MagicError(f"{script.cell}: magic wrote no GDS")
     clear_dates(gds)
     return gds
+
+
+def check_output(stdout, stderr, cell):
+    for line in stdout.splitlines():
+        if line.startswith("cuecell-tcl-error"):
+            raise MagicError(f"{cell}: {line[len('cuecell-tcl-error '):]}")
+    complaints = [line for line in stderr.splitlines()
+                  if line.strip() and not any(line.startswith(text) for text in HARMLESS)]
+    if complaints:
+        raise MagicError(f"{cell}: " + "\n".join(complaints))
+    if DONE not in stdout.split():
+        raise MagicError(f"{cell}: the Magic script did not finish\n{tail(stdout + stderr)}")
+    counts = re.findall(rf"^{DRC_COUNT} (\S+)$", stdout, re.MULTILINE)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise MagicError(f"{cell}: no DRC count in Magic's output")
+    if int(counts[0]) != 0:
+        why = re.search(r"^cuecell-drc-why$(.*?)^cuecell-drc-why-end$", stdout, re.MULTILINE | re.DOTALL)
+        reasons = [line.strip() for line in (why.group(1) if why else "").splitlines()
+                   if line.strip() and not re.match(r"\s*(width x height|microns|lambda|internal)", line)]
+        raise MagicError(f"{cell}: {counts[0]} Magic DRC errors: " + "; ".join(reasons))
 
 
 def clear_dates(gds):
     """Zero the library and structure dates, which Magic sets to the time of writing."""
     data = bytearray(Path(gds).read_bytes())
     offset = 0
-    while offset + 4 <= len(data):
+    while True:
+        if offset + 4 > len(data):
+            raise MagicError(f"{gds}: the GDS ends before its ENDLIB record")
         length = struct.unpack(">H", data[offset:offset + 2])[0]
         if length < 4 or offset + length > len(data):
             raise MagicError(f"{gds}: broken GDS record at byte {offset}")
+        kind = data[offset + 2]
         # BGNLIB and BGNSTR carry two dates of six 16-bit words
-        if data[offset + 2] in (0x01, 0x05) and length == 28:
+        if kind in (0x01, 0x05) and length == 28:
             data[offset + 4:offset + 28] = struct.pack(">12h", 70, 1, 1, 0, 0, 0, 70, 1, 1, 0, 0, 0)
-        if data[offset + 2] == 0x04:
-            break
         offset += length
+        if kind == 0x04:
+            break
     Path(gds).write_bytes(bytes(data))
-
-
-def check_output(output, cell):
-    for line in output.splitlines():
-        if line.startswith("cuecell-tcl-error"):
-            raise MagicError(f"{cell}: {line[len('cuecell-tcl-error '):]}")
-    errors = [line for line in output.splitlines() if re.match(r"(Error|.*[Ee]rror:)", line)]
-    if errors:
-        raise MagicError(f"{cell}: " + "\n".join(errors))
-    if DONE not in output.split():
-        raise MagicError(f"{cell}: the Magic script did not finish\n{tail(output)}")
-    counts = re.findall(rf"^{DRC_COUNT} (\S+)$", output, re.MULTILINE)
-    if len(counts) != 1 or not counts[0].isdigit():
-        raise MagicError(f"{cell}: no DRC count in Magic's output")
-    if int(counts[0]) != 0:
-        why = re.findall(r"^cuecell-drc-why (.*)$", output, re.MULTILINE)
-        raise MagicError(f"{cell}: {counts[0]} Magic DRC errors: {why[0] if why else ''}")
 
 
 def tail(output, lines=20):

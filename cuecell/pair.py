@@ -231,9 +231,10 @@ class CommonCentroidPair:
 
     def label(self, script, order):
         """Label each net on its first track, with ports numbered in the given order."""
+        missing = [net for net in order if net not in self.tracks]
+        if missing:
+            raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this array")
         for index, net in enumerate(order, start=1):
-            if net not in self.tracks:
-                raise ParameterError("ports", f"net {net} is not a terminal of this array")
             script.port(net, "metal2", self.tracks[net][0], index)
 
 

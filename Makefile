@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CELLS := gm_input_pair gm_regulator_pair
+SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
+CONFIGS := signoff/primitives.toml
+
+all: layouts
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+layouts: $(foreach cell,$(CELLS),build/layout/$(cell)/$(cell).gds)
+
+build/xschem/%.spice: design/gm_cell/%.sch design/gm_cell/%.sym design/gm_cell/xschemrc
+	$(PYTHON) -m cuecell netlist $< build/xschem
+
+define layout_rule
+build/layout/$(1)/$(1).gds: build/xschem/$(1).spice $(SOURCES)
+	$(PYTHON) -m cuecell layout $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call layout_rule,$(cell))))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
+
+.PHONY: all netlists layouts test clean

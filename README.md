@@ -1,0 +1,34 @@
+# cuecell
+
+cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a tunable, fully differential transconductor (`gm_cell`) for the channel filter of a duty-cycled receiver. Every device is drawn by the kit's own Magic generators, and every dummy, tap and guard ring comes from code.
+
+## Set-up
+
+    make
+    make test
+
+`make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows. Only a last line of `SIGNOFF PASS` is signed off. |
+| Magic, netgen, xschem, ngspice | layout, LVS, netlisting and simulation |
+| sky130A under `$PDK_ROOT` | the process kit |
+| Python 3.11 with pytest | the library and its tests (`pip install -e '.[test]'`) |
+
+`.ci/run` installs the Python packages in `build/venv`, runs `make test` with an empty home folder, and prints `signoff/pending`, the list of every row, cell, view and fault that is not built or not met yet.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cuecell/` | primitives (`pair.py`, `guard_ring.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing |
+| `design/gm_cell/` | xschem schematics and symbols, and `layout.py`, which places the primitives of each cell |
+| `benches/` | ngspice testbenches that signoff runs |
+| `signoff/` | configurations, copies of the locked limits, the pending list |
+| `doc/` | reference manual and design review |
+| `tests/` | pytest tests, with project-written inputs in `tests/cases/` |
+
+The schematic is the one source of every device size. The layout script reads each device's unit W, L and unit count from the xschem netlist by instance name, so layout and schematic cannot drift apart.
