@@ -46,6 +46,19 @@ def test_small_pair_builds_clean(tmp_path):
     assert gds.stat().st_size > 0
 
 
+@pytest.mark.parametrize("pattern", ["ABBA", "AB/BA"])
+@pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_every_device_kind_builds_clean(model, pattern, tmp_path):
+    rail = "VSS" if model.startswith("n") else "VDD"
+    devices = {
+        "MA": Device("MA", model, ("DA", "GA", rail, rail), 1.0, 0.5, 1, 2),
+        "MB": Device("MB", model, ("DB", "GB", rail, rail), 1.0, 0.5, 1, 2),
+    }
+    ports = ("DA", "DB", "GA", "GB", rail)
+    script, _ = pair_in_ring("kind", devices, ports, {"A": "MA", "B": "MB"}, pattern, rail, "M")
+    assert magic.run(script, tmp_path / "kind").is_file()
+
+
 def test_unknown_layer_fails_with_magics_message(tmp_path):
     script = TclScript("bad")
     script.paint("nolayer", (0, 0, 100, 100))
