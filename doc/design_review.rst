@@ -91,7 +91,9 @@ Findings
        by the terminal that differs (the drain for mirrors and for the M3
        pair).
      - Cases in ``tests/cases/`` with a mirror and an M3 pair whose centroids
-       are offset, which must fail the geometry check. Not built yet.
+       are offset, which must fail the geometry check. The declarations are
+       built (the pair primitive writes them, and the ``match`` testbench
+       reads them). The geometry check and its cases are not built yet.
    * - 6
      - wide_triode may not fail gm_low
      - With VCON_MIN at 0.477 to 0.50 V, gm_low is 3.6 to 4 µA/V at ss 85 °C
@@ -148,7 +150,8 @@ Findings
        adds benches measures the CI time on this machine and keeps the
        estimate for 2 cores under 60 minutes.
      - CI wall time on this machine, recorded with each landing. The first
-       landing states its measured time in its notes.
+       landing, with the two primitive cells and no ``gm_cell`` bench, took
+       39 s on 8 cores from a clean clone.
    * - 11
      - Wake-up bench overloads the sleeping cell
      - An ideal differential test current into outputs that have no

@@ -55,8 +55,9 @@ source, drain and gate strip runs in metal1 from its device to the track of
 its net. A net with tracks in several channels is joined by a metal1 column at
 the right of the array. A substrate tap strip (an n-tap strip in an n-well for
 pfets) runs under every downward gate channel and is tied to the rail tracks
-beside it at both ends. The longest distance from any diffusion to a tap is
-therefore the unit width plus about 1.5 µm.
+beside it at both ends, so every diffusion lies within the unit width and one
+gate channel of a tap, well inside the 15 µm of rule LU.2 for the sizes drawn
+here.
 
 Matched sets
 ~~~~~~~~~~~~

@@ -7,6 +7,7 @@ import pytest
 
 from cuecell import magic
 from cuecell.cells import pair_in_ring
+from cuecell.kit import mos
 from cuecell.magic import MagicError, TclScript
 from cuecell.netlist import Device
 
@@ -57,6 +58,26 @@ def test_every_device_kind_builds_clean(model, pattern, tmp_path):
     ports = ("DA", "DB", "GA", "GB", rail)
     script, _ = pair_in_ring("kind", devices, ports, {"A": "MA", "B": "MB"}, pattern, rail, "M")
     assert magic.run(script, tmp_path / "kind").is_file()
+
+    # the offsets the pair draws to must be those of the unit Magic saved
+    (unit,) = (tmp_path / "kind").glob(f"sky130_fd_pr__{model}_*.mag")
+    layers = read_mag(unit)
+    (channel,) = [rect for name, rects in layers.items() if name.endswith(("mos", "moslvt")) for rect in rects]
+    kind = mos(model)
+    assert (channel[1] + channel[3]) // 2 == kind.channel_centre
+    pads = [rect for rect in layers["metal1"] if rect[3] <= channel[1]]
+    assert min(rect[1] for rect in pads) == channel[1] - kind.pad_far
+    assert max(rect[3] for rect in pads) == channel[1] - kind.pad_near
+
+
+def read_mag(path):
+    layers, layer = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3]
+        elif line.startswith("rect ") and layer:
+            layers.setdefault(layer, []).append(tuple(int(value) for value in line.split()[1:]))
+    return layers
 
 
 def test_unknown_layer_fails_with_magics_message(tmp_path):
