@@ -30,12 +30,6 @@ class Terminals:
     source: str
 
 
-@dataclass(frozen=True)
-class Track:
-    net: str
-    rect: tuple
-
-
 class CommonCentroidPair:
     """Unit devices of one kind placed from a pattern, each routed to its own nets."""
 
@@ -97,7 +91,7 @@ class CommonCentroidPair:
             return Terminals("dummy", self.rail, self.rail, self.rail)
         return self.devices[letter]
 
-    def draw(self, script, rects=None):
+    def draw(self, script):
         """Emit the array into the script's top cell and return each net's track rectangles."""
         kind = self.mos
         half_l = self.l // 2
@@ -112,7 +106,7 @@ class CommonCentroidPair:
         jumper_right = right_edge + MARGIN + VIA // 2
         unit = script.unit(kind.gencell, {
             "w": self.w_um, "l": self.l_um, "nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1})
-        painted = [] if rects is None else rects
+        painted = []
 
         def paint(layer, rect):
             script.paint(layer, rect)

@@ -3,7 +3,7 @@ Design review
 
 The design of ``gm_cell`` was checked against its specification before the
 half-circuit study. The failing cases below come from ngspice half-circuit
-runs on the kit models with the first-cut sizes of the plan. Findings 5, 8
+runs on the kit models with the first-cut sizes of the architecture. Findings 5, 8
 and 9 follow from the geometry check, the sign-off flow and the layout cell
 sizes, and finding 10 from measured run times.
 
