@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CELLS := gm_input_pair gm_regulator_pair
+SCHEMATICS := $(CELLS) gm_core
 SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
 CONFIGS := signoff/primitives.toml
 
-all: layouts
+all: netlists layouts
 
-netlists: $(CELLS:%=build/xschem/%.spice)
+netlists: $(SCHEMATICS:%=build/xschem/%.spice)
 
 layouts: $(foreach cell,$(CELLS),build/layout/$(cell)/$(cell).gds)
 
@@ -22,7 +23,10 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+study: netlists
+	$(PYTHON) -m cuecell.study
+
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts test clean
+.PHONY: all netlists layouts test study clean

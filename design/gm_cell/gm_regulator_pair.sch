@@ -21,7 +21,7 @@ C {devices/iopin.sym} 60 -300 0 0 {name=p5 lab=XB}
 C {devices/iopin.sym} 60 -270 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M3A
 W=12.5
-L=4
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=M3B
 W=12.5
-L=4
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"

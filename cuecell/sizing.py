@@ -1,0 +1,474 @@
+import math
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+from .netlist import read_devices
+
+TARGETS = (10, 30, 50)
+TRIODE_RESERVE = 0.1
+# drain of M3 above its source while the loop holds Y
+M3_HEADROOM = 0.3
+MISMATCH_COPIES = 80
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    model: str
+    w: float
+    l: float
+    m: int
+
+    def line(self, name, drain, gate, source, body, units=None):
+        units = self.m if units is None else units
+        return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{self.model} "
+                f"L={self.l} W={self.w} nf=1 mult={units} m={units}")
+
+    @property
+    def area(self):
+        return self.w * self.l * self.m
+
+
+@dataclass(frozen=True)
+class Design:
+    m1: Unit
+    m3: Unit
+    m2: Unit
+    m4: Unit
+    m9: Unit
+    m10: Unit
+    m11: Unit
+    m5: Unit
+    m5r: Unit
+    vcm: float
+    ibias: float
+    vcon_min: float
+    vcon_max: float
+
+    @property
+    def k(self):
+        if self.m4.m % self.m2.m or self.m9.m != self.m4.m:
+            raise SizingError(f"mirror ratio: M4 and M9 must each be a whole multiple of M2 "
+                              f"({self.m2.m}, {self.m4.m}, {self.m9.m} units)")
+        return self.m4.m // self.m2.m
+
+    @property
+    def io(self):
+        return self.ibias * self.m5.m / self.m5r.m
+
+
+def read_design(core_netlist, pair_netlists, parameters):
+    """Sizes from the xschem netlists and the operating values from the parameter file."""
+    devices = read_devices(core_netlist, "gm_core")
+    for path, cell in pair_netlists:
+        devices.update(read_devices(path, cell))
+    values = read_parameters(parameters)
+
+    def unit(name):
+        if name not in devices:
+            raise SizingError(f"no device {name} in the schematic")
+        device = devices[name]
+        return Unit(device.model, device.w, device.l, device.m)
+
+    for a, b in (("M2A", "M2B"), ("M4A", "M4B"), ("M9A", "M9B"), ("M10A", "M10B"), ("M11A", "M11B"),
+                 ("M5A", "M5B"), ("M1A", "M1B"), ("M3A", "M3B")):
+        if unit(a) != unit(b):
+            raise SizingError(f"{a} and {b} differ")
+    try:
+        return Design(unit("M1A"), unit("M3A"), unit("M2A"), unit("M4A"), unit("M9A"), unit("M10A"),
+                      unit("M11A"), unit("M5A"), unit("M5R"), values["vcm"], values["ibias"],
+                      values["vcon_min"], values["vcon_max"])
+    except KeyError as missing:
+        raise SizingError(f"{parameters} has no .param {missing.args[0]}") from None
+
+
+def read_parameters(path):
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("*")[0].strip() if line.lstrip().startswith("*") else line.strip()
+        if not line:
+            continue
+        if not line.lower().startswith(".param"):
+            raise SizingError(f"{path}:{number}: only .param lines are expected")
+        for assignment in line.split()[1:]:
+            name, equals, value = assignment.partition("=")
+            if not equals:
+                raise SizingError(f"{path}:{number}: cannot read '{assignment}'")
+            values[name.lower()] = spice_number(value, f"{path}:{number}")
+    return values
+
+
+def spice_number(text, where):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    lowered = text.lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
+        if lowered.endswith(suffix):
+            number, factor = lowered[:-len(suffix)], scale[suffix]
+            break
+    else:
+        number, factor = lowered, 1.0
+    try:
+        value = float(number) * factor
+    except ValueError:
+        raise SizingError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: '{text}' is not a number")
+    return value
+
+
+# characterisation decks
+
+def characterisation_deck(design, corner, models=None):
+    k = design.k
+    io = design.io
+    lines = [
+        f"* sizing characterisation of gm_core at {corner.name}",
+        spice.header(corner, models=models).rstrip("\n"),
+        design.m1.line("M1", "d1", "g1", "0", "0"),
+        "vd1 d1 0 0.05",
+        f"vg1 g1 0 {design.vcm}",
+        design.m3.line("M3", "y3", "g3", "x3", "0"),
+        # the drain of M3 follows its source by a fixed headroom, as the loop holds Y
+        "ey3 y3 y3b x3 0 1",
+        f"vy3 y3b 0 {M3_HEADROOM}",
+        "vg3 g3 0 0.5",
+        f"io3 x3 0 {io}",
+        design.m2.line("M2", "d2", "d2", "vdd", "vdd"),
+        "i2 d2 0 1u",
+        design.m10.line("M10", "d10", "d10", "0", "0"),
+        "i10 vdd d10 1u",
+        design.m5.line("M5", "d5", "d5", "vdd", "vdd"),
+        f"i5 d5 0 {io}",
+        f"vsupply vdd 0 {corner.vdd}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "dc vd1 0.002 0.35 0.002",
+        "wrdata m1.dat vd1#branch",
+        f"alter vg1 dc = {design.vcm + 0.001}",
+        "dc vd1 0.002 0.35 0.002",
+        "wrdata m1g.dat vd1#branch",
+        "dc vg3 0.3 1.1 0.002",
+        "wrdata m3.dat v(x3)",
+        f"alter io3 dc = {io * 1.01}",
+        "dc vg3 0.3 1.1 0.002",
+        "wrdata m3i.dat v(x3)",
+        "dc i2 0.02u 30u 0.02u",
+        "wrdata m2.dat v(d2)",
+        f"dc i10 0.02u {30 * k}u {0.02 * k}u",
+        "wrdata m10.dat v(d10)",
+        f"dc i5 {io / 2} {io * 2} {io / 50}",
+        "wrdata m5.dat v(d5)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_deck(design, models=None, seed=1):
+    """Copies of each matched unit in one tt run with mismatch on, biased alike, at two gate voltages."""
+    corner = spice.CORNERS["tt"]
+    biases = {
+        "m1": (design.m1, 0.05, design.vcm),
+        "m3": (design.m3, 0.8, 0.5),
+        "m2": (design.m2, 0.4, 0.95),
+        "m10": (design.m10, 1.0, 0.65),
+        "m5": (design.m5, 0.8, 0.55),
+    }
+    lines = ["* threshold spread of the matched units of gm_core", spice.header(corner, seed, True, models).rstrip("\n")]
+    control = [".control", "set wr_singlescale", "op"]
+    for name, (unit, drain, gate) in biases.items():
+        pmos = unit.model.startswith("p")
+        branches = []
+        for copy in range(MISMATCH_COPIES):
+            node = f"{name}_{copy}"
+            if pmos:
+                lines.append(unit.line(f"{name}_{copy}", f"d{node}", f"g_{name}", "vdd", "vdd", units=1))
+                lines.append(f"v{node} d{node} drain_{name} 0")
+            else:
+                lines.append(unit.line(f"{name}_{copy}", f"d{node}", f"g_{name}", "0", "0", units=1))
+                lines.append(f"v{node} drain_{name} d{node} 0")
+            branches.append(f"v{node}#branch")
+        lines.append(f"vdrain_{name} drain_{name} 0 {drain}")
+        lines.append(f"vgate_{name} g_{name} 0 {gate}")
+        control.append(f"wrdata {name}.dat " + " ".join(branches))
+    control.append("op")
+    for name, (unit, drain, gate) in biases.items():
+        step = -0.001 if unit.model.startswith("p") else 0.001
+        control.insert(-1, f"alter vgate_{name} dc = {gate + step}")
+    for name in biases:
+        branches = " ".join(f"v{name}_{copy}#branch" for copy in range(MISMATCH_COPIES))
+        control.append(f"wrdata {name}_step.dat {branches}")
+    lines.append(f"vsupply vdd 0 {corner.vdd}")
+    lines += control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# reading the runs
+
+def read_columns(path):
+    """Columns of a wrdata file; the first is the sweep, or an index for an op."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SizingError(f"the characterisation wrote no {Path(path).name}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            if number == 1:
+                continue
+            raise SizingError(f"{path}:{number}: cannot read '{line.strip()[:40]}'") from None
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise SizingError(f"{path} holds no table")
+    return [list(column) for column in zip(*rows)]
+
+
+def gradient(x, y):
+    result = []
+    for index in range(len(x)):
+        low, high = max(index - 1, 0), min(index + 1, len(x) - 1)
+        result.append((y[high] - y[low]) / (x[high] - x[low]))
+    return result
+
+
+def interpolate(x, y, at):
+    """y at x = at on a monotonic table, or None outside it."""
+    pairs = sorted(zip(x, y))
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= at <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    return None
+
+
+def crossing(x, y, level):
+    """The first x where y rises through level, or None."""
+    for x0, y0, x1, y1 in zip(x, y, x[1:], y[1:]):
+        if y0 < level <= y1:
+            return x0 + (x1 - x0) * (level - y0) / (y1 - y0)
+    return None
+
+
+@dataclass
+class Characterisation:
+    corner: str
+    vx: list
+    i1: list
+    gm1: list
+    gds1: list
+    vcon: list
+    vx_of_vcon: list
+    dvx_dio: list
+    io: float
+    i_m2: list
+    vsg_m2: list
+    i_m10: list
+    vgs_m10: list
+    gm5: float
+
+    def at_vx(self, table, vx):
+        value = interpolate(self.vx, table, vx)
+        if value is None:
+            raise SizingError(f"V_X = {vx:.3f} V at {self.corner} lies outside the M1 sweep")
+        return value
+
+    def vx_at(self, vcon):
+        return interpolate(self.vcon, self.vx_of_vcon, vcon)
+
+    def gm(self, vcon, k):
+        vx = self.vx_at(vcon)
+        return None if vx is None else 2 * k * self.at_vx(self.gm1, vx)
+
+
+def characterise(design, corner, folder, models=None):
+    deck = characterisation_deck(design, corner, models)
+    spice.run(deck, folder)
+    folder = Path(folder)
+
+    sweep, current = read_columns(folder / "m1.dat")
+    _, stepped = read_columns(folder / "m1g.dat")
+    i1 = [-value for value in current]
+    gm1 = [(a - b) / 0.001 for a, b in zip(current, stepped)]
+    gds1 = gradient(sweep, i1)
+
+    vcon, vx = read_columns(folder / "m3.dat")
+    _, vx_more = read_columns(folder / "m3i.dat")
+    conducting = [index for index, value in enumerate(vx) if 0.003 < value < sweep[-1]]
+    if len(conducting) < 10:
+        raise SizingError(f"M3 never carries Io with X above ground at {corner.name}")
+    vcon = [vcon[index] for index in conducting]
+    dvx_dio = [(vx_more[index] - vx[index]) / (0.01 * design.io) for index in conducting]
+    vx = [vx[index] for index in conducting]
+
+    i_m2, v_m2 = read_columns(folder / "m2.dat")
+    i_m10, v_m10 = read_columns(folder / "m10.dat")
+    i_m5, v_m5 = read_columns(folder / "m5.dat")
+    vsg_m2 = [corner.vdd - value for value in v_m2]
+    vsg_m5 = [corner.vdd - value for value in v_m5]
+    gm5 = interpolate(i_m5, gradient(vsg_m5, i_m5), design.io)
+    return Characterisation(corner.name, sweep, i1, gm1, gds1, vcon, vx, dvx_dio, design.io,
+                            i_m2, vsg_m2, i_m10, v_m10, gm5)
+
+
+def threshold_spread(design, folder, models=None, seed=1):
+    """Sigma of the threshold of one unit of each matched device, from the kit's mismatch model."""
+    spice.run(mismatch_deck(design, models, seed), folder)
+    spread = {}
+    for name in ("m1", "m3", "m2", "m10", "m5"):
+        before = read_columns(Path(folder) / f"{name}.dat")[1:]
+        after = read_columns(Path(folder) / f"{name}_step.dat")[1:]
+        currents = [abs(column[0]) for column in before]
+        slopes = [abs(b[0] - a[0]) / 0.001 for a, b in zip(before, after)]
+        if len(currents) != MISMATCH_COPIES or min(currents) <= 0:
+            raise SizingError(f"the mismatch run of {name} is incomplete")
+        spread[name] = statistics.stdev(currents) / statistics.mean(slopes)
+    return spread
+
+
+# prediction
+
+def lowest(values):
+    """The corner and value of the least entry."""
+    if not values:
+        raise SizingError("no corner to pick from")
+    corner = min(values, key=lambda name: values[name])
+    return corner, values[corner]
+
+
+def highest(values):
+    """The corner and value of the greatest entry."""
+    if not values:
+        raise SizingError("no corner to pick from")
+    corner = max(values, key=lambda name: values[name])
+    return corner, values[corner]
+
+
+@dataclass
+class CornerFigures:
+    vcon: dict
+    vx: dict
+    i1: dict
+    gm_low: float
+    gm_high: float
+    vx_top: float
+    margin_top: float
+    i1_top: float
+    idd_top: float
+
+
+@dataclass
+class Prediction:
+    design: Design
+    corners: dict
+    vcon_min_needed: tuple
+    vcon_max_needed: tuple
+    offset: dict = field(default_factory=dict)
+    c_y: float = 0.0
+
+
+def corner_figures(design, data):
+    k = design.k
+    vcon_grid = data.vcon
+    gms = [data.gm(vcon, k) for vcon in vcon_grid]
+    vcon, vx, i1 = {}, {}, {}
+    for target in TARGETS:
+        found = crossing(vcon_grid, gms, target * 1e-6)
+        if found is None:
+            raise SizingError(f"Gm = {target} uA/V is out of reach at {data.corner}")
+        vcon[target] = found
+        vx[target] = data.vx_at(found)
+        i1[target] = data.at_vx(data.i1, vx[target])
+    gm_low = data.gm(design.vcon_min, k)
+    gm_high = data.gm(design.vcon_max, k)
+    vx_top = data.vx_at(design.vcon_max)
+    if gm_high is None or vx_top is None:
+        raise SizingError(f"VCON_MAX = {design.vcon_max} V lies outside the M3 sweep at {data.corner}")
+    if gm_low is None:
+        gm_low = 0.0
+    gm1 = data.at_vx(data.gm1, vx_top)
+    gds1 = data.at_vx(data.gds1, vx_top)
+    # V_ov1 - V_X = gds1 / beta1 with beta1 = gm1 / V_X in triode
+    margin = gds1 * vx_top / gm1 - TRIODE_RESERVE
+    i1_top = data.at_vx(data.i1, vx_top)
+    i2_top = i1_top - design.io
+    idd = 2 * (i1_top + 2 * k * i2_top) + design.ibias
+    return CornerFigures(vcon, vx, i1, gm_low, gm_high, vx_top, margin, i1_top, idd)
+
+
+def offset_table(design, data, spread, target):
+    """Input-referred sigma of each device of one side at one Gm target, in volts."""
+    k = design.k
+    vcon = crossing(data.vcon, [data.gm(v, k) for v in data.vcon], target * 1e-6)
+    vx = data.vx_at(vcon)
+    gm1 = data.at_vx(data.gm1, vx)
+    gds1 = data.at_vx(data.gds1, vx)
+    dvx_dvcon = interpolate(data.vcon, gradient(data.vcon, data.vx_of_vcon), vcon)
+    dvx_dio = interpolate(data.vcon, data.dvx_dio, vcon)
+    i2 = data.at_vx(data.i1, vx) - design.io
+    gm2 = interpolate(data.i_m2, gradient(data.vsg_m2, data.i_m2), i2)
+    gm10 = interpolate(data.i_m10, gradient(data.vgs_m10, data.i_m10), k * i2)
+    if None in (gm2, gm10, dvx_dvcon, dvx_dio):
+        raise SizingError(f"the operating point at Gm = {target} uA/V lies outside the characterisation")
+
+    def sigma(name, unit):
+        return spread[name] / math.sqrt(unit.m)
+
+    rows = [
+        ("M1", 1.0, sigma("m1", design.m1)),
+        ("M3", abs(dvx_dvcon) * gds1 / gm1, sigma("m3", design.m3)),
+        ("M5 (Io)", data.gm5 * (gds1 * abs(dvx_dio) + 1) / gm1, sigma("m5", design.m5)),
+        ("M2", gm2 / gm1, sigma("m2", design.m2)),
+        ("M4", gm2 / (2 * gm1), sigma("m2", design.m4)),
+        ("M9", gm2 / (2 * gm1), sigma("m2", design.m9)),
+        ("M10", gm10 / (2 * k * gm1), sigma("m10", design.m10)),
+        ("M11", gm10 / (2 * k * gm1), sigma("m10", design.m11)),
+    ]
+    table = [(name, gain, spread_vt, gain * spread_vt) for name, gain, spread_vt in rows]
+    total = math.sqrt(2 * sum(row[3] ** 2 for row in table))
+    return {"vcon": vcon, "vx": vx, "i2": i2, "rows": table, "total": total}
+
+
+def predict(design, characterisations, spread=None):
+    figures = {name: corner_figures(design, data) for name, data in characterisations.items()}
+
+    for name, corner in figures.items():
+        if corner.margin_top < 0:
+            raise SizingError(
+                f"triode margin V_ov1 - {TRIODE_RESERVE} V - V_X is {corner.margin_top * 1e3:.0f} mV "
+                f"at VCON_MAX at {name}")
+        if design.io >= corner.i1[TARGETS[0]]:
+            raise SizingError(
+                f"Io = {design.io * 1e6:.3g} uA is not below I1 = {corner.i1[TARGETS[0]] * 1e6:.3g} uA "
+                f"at Gm = {TARGETS[0]} uA/V at {name}")
+        for target in TARGETS:
+            if not design.vcon_min <= corner.vcon[target] <= design.vcon_max:
+                raise SizingError(
+                    f"Gm = {target} uA/V needs VCON = {corner.vcon[target]:.3f} V at {name}, outside "
+                    f"{design.vcon_min} to {design.vcon_max} V")
+
+    need_min = lowest({name: corner.vcon[TARGETS[0]] for name, corner in figures.items()})
+    need_max = highest({name: corner.vcon[TARGETS[-1]] for name, corner in figures.items()})
+    prediction = Prediction(design, figures, need_min, need_max)
+    if spread is not None and "tt" in characterisations:
+        prediction.offset = {target: offset_table(design, characterisations["tt"], spread, target)
+                             for target in TARGETS}
+    # gate area on Y a side, at two thirds of the oxide capacitance in saturation
+    prediction.c_y = 2 / 3 * COX * (design.m2.area + design.m4.area + design.m9.area) * 1e-12
+    return prediction
+
+
+# thin oxide capacitance, F/um2 x 1e12
+COX = 8.3e-3

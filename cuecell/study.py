@@ -1,0 +1,216 @@
+import argparse
+import json
+import math
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import sizing, spice
+
+CORE = Path("build/xschem/gm_core.spice")
+PAIRS = [(Path("build/xschem/gm_input_pair.spice"), "gm_input_pair"),
+         (Path("build/xschem/gm_regulator_pair.spice"), "gm_regulator_pair")]
+PARAMETERS = Path("design/gm_cell/params.spice")
+BENCHES = Path("benches/core")
+SAMPLES = 40
+
+
+def bench_parameters(path=PARAMETERS):
+    values = sizing.read_parameters(path)
+    for name in ("vcm", "vcon_min", "vcon_max", "vcp", "vcn", "ibias"):
+        if name not in values:
+            raise sizing.SizingError(f"{path} has no .param {name}")
+    return values
+
+
+def jobs(samples=SAMPLES):
+    """Every run of the study: (bench, corner, gm_target, seed, mismatch)."""
+    found = []
+    for corner in spice.SIGNED_OFF:
+        found.append(("gm", corner, None, 1, False))
+        for target in sizing.TARGETS:
+            found.append(("thd", corner, target, 1, False))
+            found.append(("offset", corner, target, 1, False))
+    for target in sizing.TARGETS:
+        for seed in range(1, samples + 1):
+            found.append(("offset", "tt", target, seed, True))
+    return found
+
+
+def deck(job, values, core=CORE):
+    bench, corner, target, seed, mismatch = job
+    params = dict(values)
+    if target is not None:
+        params["gm_target"] = target
+    return spice.assemble(BENCHES / f"{bench}.sp", includes=[core], params=params,
+                          corner=spice.CORNERS[corner], seed=seed, mismatch=mismatch)
+
+
+def run_jobs(job_list, values, folder, workers=None, core=CORE):
+    folder = Path(folder)
+
+    def one(indexed):
+        index, job = indexed
+        bench, corner, target, seed, mismatch = job
+        name = f"{bench}_{corner}_{target or 'all'}_{'mm' if mismatch else 'nom'}{seed:02d}"
+        return job, spice.run(deck(job, values, core), folder / name)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, enumerate(job_list)))
+
+
+def summarise(results):
+    summary = {"corners": {}, "mismatch": {}}
+    for (bench, corner, target, seed, mismatch), found in results:
+        if mismatch:
+            summary["mismatch"].setdefault(str(target), []).append(need(found, "vos", bench, corner))
+            continue
+        entry = summary["corners"].setdefault(corner, {})
+        if bench == "gm":
+            for name in ("gm_low", "gm_high", "idd_top", "vcon_10", "vcon_30", "vcon_50"):
+                entry[name] = need(found, name, bench, corner)
+        else:
+            figure = "thd_db" if bench == "thd" else "vos"
+            entry[f"{figure}_{target}"] = need(found, figure, bench, corner)
+    for target, values in summary["mismatch"].items():
+        if len(values) < 2:
+            raise sizing.SizingError(f"only {len(values)} mismatch samples at Gm = {target} uA/V")
+        summary["mismatch"][target] = {"samples": len(values), "mean": statistics.mean(values),
+                                       "sigma": statistics.stdev(values), "values": values}
+    return summary
+
+
+def need(found, name, bench, corner):
+    if name not in found or not math.isfinite(found[name]):
+        raise sizing.SizingError(f"the {bench} bench printed no {name} at {corner}")
+    return found[name]
+
+
+def prediction_summary(prediction):
+    corners = {}
+    for name, figures in prediction.corners.items():
+        corners[name] = {
+            "gm_low": figures.gm_low * 1e6, "gm_high": figures.gm_high * 1e6, "idd_top": figures.idd_top * 1e6,
+            "vcon_10": figures.vcon[10], "vcon_30": figures.vcon[30], "vcon_50": figures.vcon[50],
+            "vx_top": figures.vx_top, "margin_top": figures.margin_top,
+        }
+    offset = {str(target): {"total": table["total"] * 1e3,
+                            "rows": [[row[0], row[1], row[2] * 1e3, row[3] * 1e3] for row in table["rows"]],
+                            "vx": table["vx"], "i2": table["i2"] * 1e6}
+              for target, table in prediction.offset.items()}
+    return {"corners": corners, "offset": offset, "c_y_pf": prediction.c_y * 1e12,
+            "vcon_min_needed": prediction.vcon_min_needed, "vcon_max_needed": prediction.vcon_max_needed}
+
+
+def predict(folder, values, core=CORE):
+    design = sizing.read_design(core, PAIRS, PARAMETERS)
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        characterised = {corner: pool.submit(sizing.characterise, design, spice.CORNERS[corner],
+                                             folder / f"characterise_{corner}")
+                         for corner in spice.SIGNED_OFF}
+        spread = pool.submit(sizing.threshold_spread, design, folder / "threshold_spread")
+        data = {corner: job.result() for corner, job in characterised.items()}
+        spread = spread.result()
+    return design, sizing.predict(design, data, spread), spread
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def report(summary, predicted, design, spread):
+    corners = list(spice.SIGNED_OFF)
+    out = [
+        "Half-circuit figures",
+        "====================",
+        "",
+        "This page is generated by ``make study`` (``python3 -m cuecell.study``) from the schematic",
+        "netlist of ``gm_core``, the parameter file ``design/gm_cell/params.spice`` and the benches",
+        "in ``benches/core``. Sizing columns come from ``cuecell.sizing``, simulated columns from",
+        "ngspice runs of the benches on the schematic.",
+        "",
+        "Static figures",
+        "--------------",
+        "",
+    ]
+    rows = []
+    for name, unit, scale in (("gm_low", "µA/V", 1), ("gm_high", "µA/V", 1), ("idd_top", "µA", 1),
+                              ("vcon_10", "V", 1), ("vcon_30", "V", 1), ("vcon_50", "V", 1)):
+        row = [f"{name} ({unit})"]
+        for corner in corners:
+            row += [f"{summary['corners'][corner][name]:.4g}", f"{predicted['corners'][corner][name]:.4g}"]
+        rows.append(row)
+    header = ["Figure"] + [f"{corner} {kind}" for corner in corners for kind in ("simulated", "sizing")]
+    out.append(table(header, rows))
+
+    out += ["Triode margin V_ov1 - 0.1 V - V_X at VCON_MAX, from sizing: " +
+            ", ".join(f"{predicted['corners'][corner]['margin_top'] * 1e3:.0f} mV at {corner}" for corner in corners) +
+            ".", ""]
+
+    out += ["Linearity and offset at each corner", "-----------------------------------", ""]
+    rows = []
+    for target in sizing.TARGETS:
+        row = [f"{target}"]
+        row += [f"{summary['corners'][corner][f'thd_db_{target}']:.1f}" for corner in corners]
+        row += [f"{summary['corners'][corner][f'vos_{target}']:.3f}" for corner in corners]
+        rows.append(row)
+    header = ["Gm target (µA/V)"] + [f"THD {corner} (dB)" for corner in corners] + \
+             [f"offset {corner}, no mismatch (mV)" for corner in corners]
+    out.append(table(header, rows))
+
+    out += ["Offset over mismatch at tt", "--------------------------", ""]
+    rows = []
+    for target in sizing.TARGETS:
+        sample = summary["mismatch"][str(target)]
+        rows.append([f"{target}", f"{sample['samples']}", f"{sample['mean']:.3f}", f"{sample['sigma']:.3f}",
+                     f"{predicted['offset'][str(target)]['total']:.3f}"])
+    out.append(table(["Gm target (µA/V)", "samples", "mean (mV)", "sigma (mV)", "sizing sigma (mV)"], rows))
+
+    out += ["Offset budget from sizing at tt, one side (input-referred sigma of each device)",
+            "--------------------------------------------------------------------------------", ""]
+    rows = []
+    names = [row[0] for row in predicted["offset"]["10"]["rows"]]
+    for index, name in enumerate(names):
+        row = [name]
+        for target in sizing.TARGETS:
+            entry = predicted["offset"][str(target)]["rows"][index]
+            row += [f"{entry[1]:.2f}", f"{entry[3]:.2f}"]
+        rows.append(row)
+    header = ["Device"] + [f"{kind} at {target}" for target in sizing.TARGETS
+                           for kind in ("gain", "sigma (mV)")]
+    out.append(table(header, rows))
+    out += [f"Unit threshold sigma from the kit's mismatch model (mV): " +
+            ", ".join(f"{name.upper()} {value * 1e3:.3f}" for name, value in spread.items()) + ".", "",
+            f"Gate capacitance on Y, a side, estimated from gate area: {predicted['c_y_pf']:.1f} pF.", ""]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cuecell.study")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--out", type=Path, default=Path("build/study"))
+    parser.add_argument("--report", type=Path, default=Path("doc/half_circuit_figures.rst"))
+    args = parser.parse_args(argv)
+    try:
+        values = bench_parameters()
+        design, prediction, spread = predict(args.out / "sizing", values)
+        results = run_jobs(jobs(args.samples), values, args.out / "runs")
+        summary = summarise(results)
+        predicted = prediction_summary(prediction)
+    except (sizing.SizingError, spice.SpiceError) as error:
+        print(f"cuecell.study: {error}", file=sys.stderr)
+        return 1
+    (args.out / "figures.json").write_text(json.dumps({"simulated": summary, "sizing": predicted}, indent=1))
+    args.report.write_text(report(summary, predicted, design, spread))
+    print(args.report)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
