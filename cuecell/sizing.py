@@ -398,14 +398,19 @@ def corner_figures(design, data):
         raise SizingError(f"VCON_MAX = {design.vcon_max} V lies outside the M3 sweep at {data.corner}")
     if gm_low is None:
         gm_low = 0.0
-    gm1 = data.at_vx(data.gm1, vx_top)
-    gds1 = data.at_vx(data.gds1, vx_top)
-    # V_ov1 - V_X = gds1 / beta1 with beta1 = gm1 / V_X in triode
-    margin = gds1 * vx_top / gm1 - TRIODE_RESERVE
+    margin = triode_margin(data, design.vcon_max)
     i1_top = data.at_vx(data.i1, vx_top)
     i2_top = i1_top - design.io
     idd = 2 * (i1_top + 2 * k * i2_top) + design.ibias
     return CornerFigures(vcon, vx, i1, gm_low, gm_high, vx_top, margin, i1_top, idd)
+
+
+def triode_margin(data, vcon):
+    """V_ov1 - 0.1 V - V_X at one VCON, with V_ov1 - V_X = gds1 / beta1 and beta1 = gm1 / V_X."""
+    vx = data.vx_at(vcon)
+    if vx is None:
+        raise SizingError(f"VCON = {vcon} V lies outside the M3 sweep at {data.corner}")
+    return data.at_vx(data.gds1, vx) * vx / data.at_vx(data.gm1, vx) - TRIODE_RESERVE
 
 
 def offset_table(design, data, spread, target):

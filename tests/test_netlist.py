@@ -81,6 +81,9 @@ def test_netlists_input_pair_schematic(tmp_path):
     assert spice.resolve() == (tmp_path / "out" / "gm_input_pair.spice").resolve()
     assert re.search(r"^XM1A XA INP VSS VSS sky130_fd_pr__nfet_01v8 ", spice.read_text(), re.MULTILINE)
     assert ports(spice, "gm_input_pair") == ("XA", "XB", "INP", "INN", "VSS")
+    block = re.search(r"\{name=M1A\n(.*?)\n\}", (ROOT / "design" / "gm_cell" / "gm_input_pair.sch").read_text(),
+                      re.DOTALL).group(1)
+    drawn = dict(re.findall(r"^(W|L|mult)=(\S+)$", block, re.MULTILINE))
     assert read_devices(spice, "gm_input_pair")["M1A"] == Device(
-        "M1A", "nfet_01v8", ("XA", "INP", "VSS", "VSS"), 1.0, 6.0, 1, 2
+        "M1A", "nfet_01v8", ("XA", "INP", "VSS", "VSS"), float(drawn["W"]), float(drawn["L"]), 1, int(drawn["mult"])
     )

@@ -105,8 +105,8 @@ C {devices/iopin.sym} 60 -790 0 0 {name=p8 lab=IBIAS}
 C {devices/iopin.sym} 60 -760 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} 60 -730 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=M5A
-W=2
-L=8
+W=3.3
+L=20
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 340 -800 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 320 -860 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 320 -740 0 1 {name=l4 lab=YA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -800 0 0 {name=M2A
-W=4
-L=4
+W=8.5
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,10 +141,10 @@ C {devices/lab_pin.sym} 540 -800 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 520 -860 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 520 -740 0 1 {name=l8 lab=XA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -800 0 0 {name=M4A
-W=4
-L=4
+W=8.5
+L=10
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 660 -800 0 0 {name=l9 lab=YA}
 C {devices/lab_pin.sym} 740 -800 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 720 -860 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 720 -740 0 1 {name=l12 lab=PA}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=M6A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 0 0 {name=M6A
 W=4
 L=1
 nf=1
@@ -169,17 +169,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 660 -680 0 0 {name=l13 lab=VCP}
 C {devices/lab_pin.sym} 740 -680 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 720 -620 0 1 {name=l15 lab=OUTP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -800 0 0 {name=M9A
-W=4
-L=4
+W=8.5
+L=10
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 860 -800 0 0 {name=l16 lab=YA}
 C {devices/lab_pin.sym} 940 -800 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 920 -860 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 920 -740 0 1 {name=l19 lab=QA}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -680 0 0 {name=M7A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -680 0 0 {name=M7A
 W=4
 L=1
 nf=1
@@ -204,15 +204,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 -680 0 0 {name=l20 lab=VCP}
 C {devices/lab_pin.sym} 940 -680 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 920 -620 0 1 {name=l22 lab=NA}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 1 {name=M5B
-W=2
-L=8
+W=3.3
+L=20
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 2060 -800 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 2080 -860 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 2080 -740 0 1 {name=l26 lab=YB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -800 0 1 {name=M2B
-W=4
-L=4
+W=8.5
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -247,10 +247,10 @@ C {devices/lab_pin.sym} 1860 -800 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 1880 -860 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1880 -740 0 1 {name=l30 lab=XB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -800 0 1 {name=M4B
-W=4
-L=4
+W=8.5
+L=10
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 1740 -800 0 1 {name=l31 lab=YB}
 C {devices/lab_pin.sym} 1660 -800 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1680 -860 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1680 -740 0 0 {name=l34 lab=PB}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -680 0 1 {name=M6B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -680 0 1 {name=M6B
 W=4
 L=1
 nf=1
@@ -275,17 +275,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1740 -680 0 1 {name=l35 lab=VCP}
 C {devices/lab_pin.sym} 1660 -680 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 1680 -620 0 1 {name=l37 lab=OUTN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -800 0 1 {name=M9B
-W=4
-L=4
+W=8.5
+L=10
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1540 -800 0 1 {name=l38 lab=YB}
 C {devices/lab_pin.sym} 1460 -800 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1480 -860 0 1 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 1480 -740 0 0 {name=l41 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -680 0 1 {name=M7B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -680 0 1 {name=M7B
 W=4
 L=1
 nf=1
@@ -310,15 +310,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 -680 0 1 {name=l42 lab=VCP}
 C {devices/lab_pin.sym} 1460 -680 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1480 -620 0 1 {name=l44 lab=NB}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=M5R
-W=2
-L=8
+W=3.3
+L=20
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 1090 -180 0 0 {name=l58 lab=INN}
 C {devices/lab_pin.sym} 1200 -90 0 1 {name=l59 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=M10A
 W=4
-L=4
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 820 -330 0 1 {name=l66 lab=OUTN}
 C {devices/lab_pin.sym} 820 -210 0 1 {name=l67 lab=RA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=M11A
 W=4
-L=4
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 840 -150 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l70 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -150 0 1 {name=M10B
 W=4
-L=4
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -438,7 +438,7 @@ C {devices/lab_pin.sym} 1580 -330 0 1 {name=l77 lab=OUTP}
 C {devices/lab_pin.sym} 1580 -210 0 0 {name=l78 lab=RB}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 1 {name=M11B
 W=4
-L=4
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -19,8 +19,8 @@ C {devices/ipin.sym} 60 -360 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 60 -330 0 0 {name=p4 lab=INN}
 C {devices/iopin.sym} 60 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M1A
-W=1
-L=6
+W=2.8
+L=8.4
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,8 +33,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=M1B
-W=1
-L=6
+W=2.8
+L=8.4
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"

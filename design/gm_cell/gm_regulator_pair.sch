@@ -23,7 +23,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M3A
 W=12.5
 L=8
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -37,7 +37,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 -200 0 0 {name=M3B
 W=12.5
 L=8
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

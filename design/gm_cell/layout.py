@@ -8,7 +8,7 @@ def gm_input_pair(devices, ports):
 
 def gm_regulator_pair(devices, ports):
     return pair_in_ring("gm_regulator_pair", devices, ports, members={"A": "M3A", "B": "M3B"},
-                        pattern="ABBAABBA", rail="VSS", set_name="M3")
+                        pattern="ABBAABBAABBAABBA", rail="VSS", set_name="M3")
 
 
 CELLS = {

@@ -1,3 +1,3 @@
-.param vcm=1.0 ibias=0.3u
-.param vcon_min=0.45 vcon_max=0.75
-.param vcp=0.15 vcn=1.15
+.param vcm=1.0 ibias=1.4u
+.param vcon_min=0.50 vcon_max=0.755
+.param vcp=0.56 vcn=1.35
