@@ -5,8 +5,8 @@ vss vss 0 0
 vgate vgate 0 1.0
 vxbias xbias 0 0.1
 vybias ybias 0 0.6
-* about 0.5 uA per M3 member at tt, 27 C
-vcon vcon 0 0.592
+* about Io = 1.4 uA per M3 member at tt, 27 C
+vcon vcon 0 0.624
 
 * input pair, triode drains at the X level
 vm1a xbias xa_in 0

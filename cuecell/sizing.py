@@ -361,6 +361,9 @@ class CornerFigures:
     vcon: dict
     vx: dict
     i1: dict
+    i2: dict
+    beta1: float
+    vov1: float
     gm_low: float
     gm_high: float
     vx_top: float
@@ -391,6 +394,11 @@ def corner_figures(design, data):
         vcon[target] = found
         vx[target] = data.vx_at(found)
         i1[target] = data.at_vx(data.i1, vx[target])
+    i2 = {target: current - design.io for target, current in i1.items()}
+    # triode beta1 and V_ov1 from gm1 = beta1 V_X and gds1 = beta1 (V_ov1 - V_X) at the mid target
+    middle = vx[TARGETS[1]]
+    beta1 = data.at_vx(data.gm1, middle) / middle
+    vov1 = middle + data.at_vx(data.gds1, middle) / beta1
     gm_low = data.gm(design.vcon_min, k)
     gm_high = data.gm(design.vcon_max, k)
     vx_top = data.vx_at(design.vcon_max)
@@ -402,7 +410,7 @@ def corner_figures(design, data):
     i1_top = data.at_vx(data.i1, vx_top)
     i2_top = i1_top - design.io
     idd = 2 * (i1_top + 2 * k * i2_top) + design.ibias
-    return CornerFigures(vcon, vx, i1, gm_low, gm_high, vx_top, margin, i1_top, idd)
+    return CornerFigures(vcon, vx, i1, i2, beta1, vov1, gm_low, gm_high, vx_top, margin, i1_top, idd)
 
 
 def triode_margin(data, vcon):

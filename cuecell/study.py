@@ -94,6 +94,10 @@ def prediction_summary(prediction):
             "gm_low": figures.gm_low * 1e6, "gm_high": figures.gm_high * 1e6, "idd_top": figures.idd_top * 1e6,
             "vcon_10": figures.vcon[10], "vcon_30": figures.vcon[30], "vcon_50": figures.vcon[50],
             "vx_top": figures.vx_top, "margin_top": figures.margin_top,
+            "beta1": figures.beta1 * 1e6, "vov1": figures.vov1, "i1_top": figures.i1_top * 1e6,
+            "vx": {str(target): value for target, value in figures.vx.items()},
+            "i1": {str(target): value * 1e6 for target, value in figures.i1.items()},
+            "i2": {str(target): value * 1e6 for target, value in figures.i2.items()},
         }
     offset = {str(target): {"total": table["total"] * 1e3,
                             "rows": [[row[0], row[1], row[2] * 1e3, row[3] * 1e3] for row in table["rows"]],
@@ -149,9 +153,17 @@ def report(summary, predicted, design, spread):
     header = ["Figure"] + [f"{corner} {kind}" for corner in corners for kind in ("simulated", "sizing")]
     out.append(table(header, rows))
 
-    out += ["Triode margin V_ov1 - 0.1 V - V_X at VCON_MAX, from sizing: " +
-            ", ".join(f"{predicted['corners'][corner]['margin_top'] * 1e3:.0f} mV at {corner}" for corner in corners) +
-            ".", ""]
+    out += ["Operating point from sizing", "---------------------------", ""]
+    rows = []
+    for corner in corners:
+        entry = predicted["corners"][corner]
+        rows.append([corner, f"{entry['beta1']:.1f}", f"{entry['vov1']:.3f}"] +
+                    [f"{entry['vx'][str(target)] * 1e3:.1f}" for target in sizing.TARGETS] +
+                    [f"{entry['i1'][str(target)]:.2f} / {entry['i2'][str(target)]:.2f}" for target in sizing.TARGETS] +
+                    [f"{entry['vx_top'] * 1e3:.0f}", f"{entry['margin_top'] * 1e3:.0f}"])
+    header = ["Corner", "β1 (µA/V²)", "V_ov1 (V)"] + [f"V_X at {target} (mV)" for target in sizing.TARGETS] + \
+             [f"I1 / I2 at {target} (µA)" for target in sizing.TARGETS] + ["V_X at VCON_MAX (mV)", "triode margin (mV)"]
+    out.append(table(header, rows))
 
     out += ["Linearity and offset at each corner", "-----------------------------------", ""]
     rows = []

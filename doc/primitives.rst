@@ -99,26 +99,26 @@ with the sizes read from the xschem netlist by instance name.
      - Ports
    * - ``gm_input_pair``
      - M1A, M1B (nfet_01v8)
-     - 1 / 6
+     - 2.8 / 8.4
      - 2
      - ``ABBA``
      - XA XB INP INN VSS
    * - ``gm_regulator_pair``
      - M3A, M3B (nfet_01v8)
-     - 12.5 / 4
-     - 4
-     - ``ABBAABBA``
+     - 12.5 / 8
+     - 8
+     - ``ABBAABBAABBAABBA``
      - YA YB VCON XA XB VSS
 
-The sizes are first cuts for the static half-circuit study. M1 has
-W/L = 1/3 (12 µm² each) and M3 has W/L = 12.5 (200 µm² each), for weak
-inversion at the currents of the regulation loop.
+The sizes come from the half-circuit study. M1 has W/L = 2/3 (47 µm² each) and
+M3 has W/L = 12.5 (800 µm² each), for weak inversion at Io = 1.4 µA.
 
 Sign-off
 ~~~~~~~~
 
 ``signoff run signoff/primitives.toml`` gave SIGNOFF PASS with the figures
-below, on 2026-12-21 in the run that ``make test`` makes.
+below, on 2026-12-21 in the run that ``make test`` makes, with the sizes of the
+half-circuit study.
 
 .. list-table::
    :header-rows: 1
@@ -128,25 +128,25 @@ below, on 2026-12-21 in the run that ``make test`` makes.
      - ss_hot
      - ff_cold
    * - systematic mismatch, gm_input_pair (%)
-     - 0.007025
-     - 0.005590
-     - 0.009415
+     - 0.020623
+     - 0.016397
+     - 0.028276
    * - systematic mismatch, gm_regulator_pair (%)
-     - 0.000402
-     - 0.000891
-     - 0.000000
+     - 0.001416
+     - 0.001886
+     - 0.000479
    * - area, gm_input_pair (µm²)
-     - 363.31
+     - 586.48
      -
      -
    * - area, gm_regulator_pair (µm²)
-     - 1057.3
+     - 3292.1
      -
      -
 
 The ``match`` testbench biases the input pair at INP = INN = 1.0 V with both
 drains at 0.1 V, and the regulator pair with both sources at 0.1 V, both
-drains at 0.6 V and VCON at 0.592 V (about 0.5 µA a member at tt). It prints
+drains at 0.6 V and VCON at 0.624 V (about Io = 1.4 µA a member at tt). It prints
 each member's drain current, and ``python3 -m cuecell.match`` prints the worst
 of 100 (max - min) / mean over every set. ngspice prints six significant
 digits, so a set that matches to better than about 0.001 % reads 0.

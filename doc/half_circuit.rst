@@ -1,0 +1,340 @@
+Half-circuit study
+==================
+
+The core of ``gm_cell`` (``design/gm_cell/gm_core.sch``) holds both halves of the
+active-cascode triode transconductor, the output mirrors with their cascodes and
+the Io sources. Bias currents and cascode gate voltages come from testbench
+sources. This page gives the static design of the core. The regulation loop,
+power-down and wake-up are designed in the dynamic study, which starts from these
+sizes.
+
+Each side has a triode device M1 with its gate on the input, a regulation device
+M3 with its gate on VCON and its source on X, an Io source M5 that pulls Y up,
+and M2, which supplies M1 from VDD with its gate on Y. M4 (cascoded by M6)
+copies M2 into its own output. M9 (cascoded by M7) feeds the nMOS mirror
+M10 and M11, whose output (cascoded by M12) sinks from the other output.
+
+Sizes and operating values
+--------------------------
+
+Every size is written in the schematics, and ``design/gm_cell/params.spice``
+holds the operating values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Model
+     - Unit W / L (µm)
+     - Units
+     - Gate area (µm²)
+     - Function
+   * - M1A, M1B (``gm_input_pair``)
+     - nfet_01v8
+     - 2.8 / 8.4
+     - 2
+     - 47
+     - triode input
+   * - M3A, M3B (``gm_regulator_pair``)
+     - nfet_01v8
+     - 12.5 / 8
+     - 8
+     - 800
+     - regulation of X, weak inversion
+   * - M2A, M2B
+     - pfet_01v8_lvt
+     - 8.5 / 10
+     - 2
+     - 170
+     - supply of M1, gate on Y
+   * - M4A, M4B, M9A, M9B
+     - pfet_01v8_lvt
+     - 8.5 / 10
+     - 2
+     - 170
+     - output mirrors, k = 1
+   * - M6A, M6B, M7A, M7B
+     - pfet_01v8_lvt
+     - 4 / 1
+     - 2
+     - 8
+     - pMOS cascodes, gate on VCP
+   * - M10A, M10B, M11A, M11B
+     - nfet_01v8
+     - 4 / 10
+     - 2
+     - 80
+     - inverting mirror
+   * - M12A, M12B
+     - nfet_01v8
+     - 4 / 1
+     - 2
+     - 8
+     - nMOS cascode, gate on VCN
+   * - M5A, M5B, M5R
+     - pfet_01v8
+     - 3.3 / 20
+     - 2
+     - 132
+     - Io sources and their reference
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - VCM
+     - 1.0 V
+   * - Io (IBIAS, M5 : M5R = 1 : 1)
+     - 1.4 µA
+   * - VCON_MIN, VCON_MAX
+     - 0.50 V, 0.755 V
+   * - VCP, VCN
+     - 0.56 V, 1.35 V
+
+Design
+------
+
+Offset sets most of the sizes, and it is worst at Gm = 10 µA/V. There V_X is
+small (25 to 50 mV), and any error of V_X reaches the input multiplied by
+gds1 / gm1 = (V_ov1 - V_X) / V_X, about 10. That ratio is fixed by the Gm range
+and the corner spread of β1, because V_X at the top of the range is bounded by
+the triode margin at ss 85 °C. Two error sources act through V_X:
+
+* The threshold of M3, so M3 has 800 µm² a side.
+* Io. M3 runs in weak inversion, so a relative error ε of Io moves V_X by about
+  n U_T ε. Io must match to a few tenths of a percent.
+
+The relative current mismatch of a device in strong inversion falls as
+1 / (L √I) and hardly depends on W. The kit's models stop at L = 20 µm, so the
+Io sources use 20 µm units. Io is raised as far as the rule Io < I1 at
+Gm = 10 µA/V allows at every corner. The mirror ratio k = 1 doubles I1 at a
+given Gm against k = 2, which makes room for Io = 1.4 µA. It also halves every
+mirror error referred to the input, at the price of about 20 % more supply
+current (80.6 µA at VCON_MAX at ff -40 °C, against 100 µA).
+
+The pMOS mirror units have their W set by headroom. M4 and its cascode share
+the 0.8 V between VDD and VCM, so the mirror overdrive at the top of the range
+(about 10 µA a side at ff -40 °C) must stay near 0.4 V, which sets W/L. With W/L
+fixed, the gate capacitance on Y grows as L², while the mirror mismatch falls
+as 1 / L. L = 10 µm keeps C_Y near 2.8 pF a side. With L = 20 µm the offset
+improves by 0.3 mV, but 11 pF on Y slows the regulation loop until Gm at
+200 kHz is 63 % of its DC value and THD fails (attempt 2 below).
+
+Low-threshold devices
+~~~~~~~~~~~~~~~~~~~~~
+
+pfet_01v8_lvt is used in two places, each because the standard device does not
+fit:
+
+* Mirrors M2, M4 and M9. At VCON_MAX at ff -40 °C a unit carries about 5 µA
+  with an overdrive near 0.4 V. pfet_01v8 needs \|V_GS\| of 1.20 V at 1 µA at
+  that corner, so Y would sit near 1.8 - 1.6 = 0.2 V, below X + 0.1 V = 0.27 V,
+  and M3 would leave saturation. With pfet_01v8_lvt Y sits at 0.80 V.
+* Cascodes M6 and M7. With pfet_01v8, node PA above M4 sits at VCP + \|V_GS6\|,
+  and \|V_GS6\| was 1.26 V at tt in the first cut. M4 needs PA ≤ 1.35 V and M6
+  needs PA ≥ 1.25 V at VCON_MAX. \|V_GS\| of pfet_01v8 rises by about 0.09 V from
+  tt to ff -40 °C, which leaves VCP near 0 V there. With pfet_01v8_lvt,
+  VCP = 0.56 V puts PA at 1.31 to 1.36 V.
+
+At VCON_MAX the operating points of the schematic (``@m...[vds]`` and
+``[vdsat]``) give these margins of \|V_DS\| over V_DSAT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M4, M9
+     - M6, M7
+     - M11, M12
+     - M5
+     - M3
+   * - tt
+     - 78, 82 mV
+     - 125, 262 mV
+     - 277, 329 mV
+     - 664 mV
+     - 568 mV
+   * - ss 85 °C
+     - 84, 90 mV
+     - 102, 251 mV
+     - 264, 300 mV
+     - 611 mV
+     - 554 mV
+   * - ff -40 °C
+     - 67, 71 mV
+     - 165, 290 mV
+     - 291, 370 mV
+     - 734 mV
+     - 584 mV
+
+M4 and M9 have the least room, which is why the mirror overdrive cannot grow.
+
+Attempts
+--------
+
+Three designs were simulated with the full study. Each row gives the worst
+corner for THD and the sample sigma of 40 mismatch runs at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Offset sigma at 10 / 30 / 50 µA/V (mV)
+     - Worst THD at 10 / 30 / 50 µA/V (dB)
+     - C_Y a side (pF)
+     - Outcome
+   * - 1
+     - first cut: k = 2, Io = 0.3 µA, M1 1 / 6 µm, M3 400 µm², mirrors
+       pfet_01v8_lvt 4 / 4 µm, Io sources 2 / 8 µm, pfet_01v8 cascodes
+     - 14.75 / 7.98 / 5.84
+     - -57.4 / -58.5 / -3.7
+     - 0.9
+     - offset fails. The loop oscillates near 1.4 MHz at ss 85 °C and
+       Gm = 50 µA/V.
+   * - 2
+     - k = 2, Io = 0.6 µA, M1 1.4 / 8.4 µm, M3 800 µm², mirrors 10 / 20 µm,
+       Io sources 3.3 / 20 µm, nMOS mirror 4 / 20 µm, lvt cascodes
+     - 5.03 / 2.31 / 1.79
+     - -52.6 / -44.3 / -25.4
+     - 11.1
+     - offset just over 5 mV at Gm = 10 µA/V. The loop is too slow, so THD
+       fails at Gm = 50 µA/V.
+   * - 3 (chosen)
+     - the sizes above
+     - 4.56 / 2.65 / 2.03
+     - -43.1 / -64.7 / -57.3
+     - 2.8
+     - every binding row of this study is met
+
+Figures of the chosen design
+----------------------------
+
+The run of ``make study`` on the chosen design gave the figures below. The
+full tables, with the sizing prediction beside each simulated figure, are on
+the generated page *Half-circuit figures*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss 85 °C
+     - ff -40 °C
+   * - gm_low (µA/V)
+     - ≤ 10
+     - 0.00
+     - 6.41
+     - 0.00
+   * - gm_high (µA/V)
+     - ≥ 50
+     - 64.0
+     - 51.9
+     - 84.9
+   * - supply current at VCON_MAX (µA)
+     - ≤ 100
+     - 66.3
+     - 57.2
+     - 80.6
+   * - THD at 10 / 30 / 50 µA/V (dB)
+     - ≤ -40
+     - -47.7 / -68.9 / -61.4
+     - -49.8 / -75.0 / -57.3
+     - -43.1 / -64.7 / -63.1
+   * - offset sigma at 10 / 30 / 50 µA/V, 40 samples (mV)
+     - ≤ 5
+     - 4.56 / 2.65 / 2.03
+     -
+     -
+
+The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40 samples
+estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample gives
+4.56 mV, so that aim is not reached. The THD stretch row (≤ -50 dB) is not met
+at Gm = 10 µA/V at any corner, with -43.1 dB at ff -40 °C as the worst figure.
+At Gm = 10 µA/V the fundamental of the output current at 200 kHz is 83 to 88 %
+of its DC value, so the Gm bandwidth there is near 340 kHz and the loop no
+longer holds V_X well. At 30 and 50 µA/V it is 97 % or more.
+
+Sizing model
+------------
+
+``cuecell.sizing`` reads the sizes from the xschem netlists and the operating
+values from the parameter file. Three ngspice runs (one a corner) measure:
+
+* M1 with its gate on VCM and its drain swept, and again with the gate 1 mV
+  higher, which gives I1, gm1 and gds1 as functions of V_X;
+* M3 carrying Io with its drain 0.3 V above its source and its gate swept,
+  which gives V_X(VCON), and again with Io 1 % higher for dV_X/dIo;
+* diode-connected M2, M10 and M5, which give their transconductance as
+  functions of current.
+
+A fourth run at tt with mismatch on places 80 copies of one unit of each
+matched device, biased alike, and takes the sigma of its threshold from the
+spread of the currents. The offset table then adds each device's threshold
+sigma times its gain to the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gain from its threshold to the input
+   * - M1
+     - 1
+   * - M3
+     - (dV_X/dVCON) gds1 / gm1
+   * - M5 (Io)
+     - gm5 (gds1 \|dV_X/dIo\| + 1) / gm1
+   * - M2
+     - gm2 / gm1
+   * - M4, M9
+     - gm2 / (2 gm1)
+   * - M10, M11
+     - gm10 / (2 k gm1)
+
+The total is the root sum of squares of both sides. Gm is 2 k gm1 at the V_X
+that VCON gives. Sizing refuses a design whose triode margin
+V_ov1 - 0.1 V - V_X is negative at VCON_MAX at any corner, whose Io is not
+below I1 at Gm = 10 µA/V, or whose control range does not reach every target
+at every corner.
+
+Against the simulated figures of the chosen design, sizing is within 1.6 % on
+VCON at every target, within 6 % on gm_high (it neglects the finite output
+resistance of the mirrors), within 1 % on supply current, and between 4 and
+16 % high on offset sigma.
+
+Kit facts found on the way
+--------------------------
+
+* The kit's mismatch model scales with the ``mult`` parameter, not with ``m``.
+  An nfet_01v8 of four units written ``m=4`` alone gave 0.52 % current sigma,
+  where four separate units and ``mult=4 m=4`` gave 0.30 and 0.37 %. xschem
+  writes both, and every deck the project writes carries ``mult``.
+* The model bins of nfet_01v8, pfet_01v8 and pfet_01v8_lvt stop at
+  L = 20 µm, where ngspice reports ``could not find a valid modelname``.
+* The threshold sigma of one unit from the mismatch run is given on the
+  figures page. Referred to 1 µm² of gate, pfet_01v8_lvt is about 9.0 mV·µm a
+  device, against 6.3 for pfet_01v8.
+
+Open for the dynamic study
+--------------------------
+
+* The Gm bandwidth at Gm = 10 µA/V (near 340 kHz) and the THD stretch row.
+  C_Y is 2.8 pF a side and gm2 is smallest at the bottom of the range.
+* The loop of the first cut oscillated near 1.4 MHz at ss 85 °C and the top of
+  the range. The chosen design shows no oscillation in the THD runs, but its
+  phase margin is not measured yet.
+* The Io bias line carries the gates of M5A, M5B and M5R, about 400 µm² in all.
+* The inverting mirror copies a little low, because M10 sits at a larger
+  V_DS than M11 under its cascode. Each output then sources a small
+  common-mode current, which the CMFB must absorb.
+
+Running the study
+-----------------
+
+``make study`` netlists the schematics, runs sizing and every bench at every
+corner and target, with 40 mismatch samples at tt for each target, and writes
+``doc/half_circuit_figures.rst`` and ``build/study/figures.json``. It makes 21
+nominal runs, 120 mismatch runs and 4 sizing runs, and took about 1.5 minutes
+on 8 cores.

@@ -7,7 +7,7 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
     make
     make test
 
-`make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`.
+`make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`. `make study` runs the half-circuit study (sizing and every core testbench at every corner, with 40 mismatch samples) and rewrites `doc/half_circuit_figures.rst`.
 
 ## Requirements
 
@@ -24,9 +24,9 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 
 | Path | Contents |
 |---|---|
-| `cuecell/` | primitives (`pair.py`, `guard_ring.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing |
-| `design/gm_cell/` | xschem schematics and symbols, and `layout.py`, which places the primitives of each cell |
-| `benches/` | ngspice testbenches that signoff runs |
+| `cuecell/` | primitives (`pair.py`, `guard_ring.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
+| `design/gm_cell/` | xschem schematics and symbols, `params.spice` with the operating values (VCM, Io, VCON_MIN, VCON_MAX, cascode biases), and `layout.py`, which places the primitives of each cell |
+| `benches/` | ngspice testbenches: `match.sp`, which signoff runs, and `core/`, the half-circuit study's |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
 | `doc/` | reference manual and design review |
 | `tests/` | pytest tests, with project-written inputs in `tests/cases/` |
