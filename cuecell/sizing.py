@@ -8,6 +8,8 @@ from .netlist import read_devices
 
 TARGETS = (10, 30, 50)
 TRIODE_RESERVE = 0.1
+# half the window over which the slope of gds1 gives the slope factor n
+SLOPE_STEP = 0.01
 # drain of M3 above its source while the loop holds Y
 M3_HEADROOM = 0.3
 MISMATCH_COPIES = 80
@@ -363,6 +365,7 @@ class CornerFigures:
     i1: dict
     i2: dict
     beta1: float
+    slope: float
     vov1: float
     gm_low: float
     gm_high: float
@@ -395,10 +398,9 @@ def corner_figures(design, data):
         vx[target] = data.vx_at(found)
         i1[target] = data.at_vx(data.i1, vx[target])
     i2 = {target: current - design.io for target, current in i1.items()}
-    # triode beta1 and V_ov1 from gm1 = beta1 V_X and gds1 = beta1 (V_ov1 - V_X) at the mid target
-    middle = vx[TARGETS[1]]
-    beta1 = data.at_vx(data.gm1, middle) / middle
-    vov1 = middle + data.at_vx(data.gds1, middle) / beta1
+    beta1, slope, vov1 = triode_terms(data, vx[TARGETS[1]])
+    if design.vcon_min > max(data.vcon):
+        raise SizingError(f"VCON_MIN = {design.vcon_min} V lies above the M3 sweep at {data.corner}")
     gm_low = data.gm(design.vcon_min, k)
     gm_high = data.gm(design.vcon_max, k)
     vx_top = data.vx_at(design.vcon_max)
@@ -410,15 +412,32 @@ def corner_figures(design, data):
     i1_top = data.at_vx(data.i1, vx_top)
     i2_top = i1_top - design.io
     idd = 2 * (i1_top + 2 * k * i2_top) + design.ibias
-    return CornerFigures(vcon, vx, i1, i2, beta1, vov1, gm_low, gm_high, vx_top, margin, i1_top, idd)
+    return CornerFigures(vcon, vx, i1, i2, beta1, slope, vov1, gm_low, gm_high, vx_top, margin, i1_top, idd)
+
+
+def triode_terms(data, vx):
+    """beta1, the slope factor n and V_ov1 of M1 at one V_X.
+
+    In triode I1 = beta1 (V_ov1 V_X - n V_X^2 / 2), so gm1 = beta1 V_X and
+    gds1 = beta1 (V_ov1 - n V_X). A long M1 has n near 1.25, and M1 saturates
+    at V_X = V_ov1 / n rather than at V_ov1.
+    """
+    beta = data.at_vx(data.gm1, vx) / vx
+    low, high = data.at_vx(data.gds1, vx - SLOPE_STEP), data.at_vx(data.gds1, vx + SLOPE_STEP)
+    n = (low - high) / (2 * SLOPE_STEP * beta)
+    if not 0.8 < n < 2.0:
+        raise SizingError(f"slope factor n = {n:.2f} of M1 at V_X = {vx:.3f} V at {data.corner} is not credible")
+    vov = data.at_vx(data.gds1, vx) / beta + n * vx
+    return beta, n, vov
 
 
 def triode_margin(data, vcon):
-    """V_ov1 - 0.1 V - V_X at one VCON, with V_ov1 - V_X = gds1 / beta1 and beta1 = gm1 / V_X."""
+    """V_DSAT1 - 0.1 V - V_X at one VCON, with V_DSAT1 = V_ov1 / n."""
     vx = data.vx_at(vcon)
     if vx is None:
         raise SizingError(f"VCON = {vcon} V lies outside the M3 sweep at {data.corner}")
-    return data.at_vx(data.gds1, vx) * vx / data.at_vx(data.gm1, vx) - TRIODE_RESERVE
+    _, n, vov = triode_terms(data, vx)
+    return vov / n - TRIODE_RESERVE - vx
 
 
 def offset_table(design, data, spread, target):

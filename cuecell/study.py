@@ -8,11 +8,12 @@ from pathlib import Path
 
 from . import sizing, spice
 
-CORE = Path("build/xschem/gm_core.spice")
-PAIRS = [(Path("build/xschem/gm_input_pair.spice"), "gm_input_pair"),
-         (Path("build/xschem/gm_regulator_pair.spice"), "gm_regulator_pair")]
-PARAMETERS = Path("design/gm_cell/params.spice")
-BENCHES = Path("benches/core")
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "build" / "xschem" / "gm_core.spice"
+PAIRS = [(ROOT / "build" / "xschem" / "gm_input_pair.spice", "gm_input_pair"),
+         (ROOT / "build" / "xschem" / "gm_regulator_pair.spice", "gm_regulator_pair")]
+PARAMETERS = ROOT / "design" / "gm_cell" / "params.spice"
+BENCHES = ROOT / "benches" / "core"
 SAMPLES = 40
 
 
@@ -94,7 +95,8 @@ def prediction_summary(prediction):
             "gm_low": figures.gm_low * 1e6, "gm_high": figures.gm_high * 1e6, "idd_top": figures.idd_top * 1e6,
             "vcon_10": figures.vcon[10], "vcon_30": figures.vcon[30], "vcon_50": figures.vcon[50],
             "vx_top": figures.vx_top, "margin_top": figures.margin_top,
-            "beta1": figures.beta1 * 1e6, "vov1": figures.vov1, "i1_top": figures.i1_top * 1e6,
+            "beta1": figures.beta1 * 1e6, "slope": figures.slope, "vov1": figures.vov1,
+            "i1_top": figures.i1_top * 1e6,
             "vx": {str(target): value for target, value in figures.vx.items()},
             "i1": {str(target): value * 1e6 for target, value in figures.i1.items()},
             "i2": {str(target): value * 1e6 for target, value in figures.i2.items()},
@@ -157,11 +159,11 @@ def report(summary, predicted, design, spread):
     rows = []
     for corner in corners:
         entry = predicted["corners"][corner]
-        rows.append([corner, f"{entry['beta1']:.1f}", f"{entry['vov1']:.3f}"] +
+        rows.append([corner, f"{entry['beta1']:.1f}", f"{entry['slope']:.2f}", f"{entry['vov1']:.3f}"] +
                     [f"{entry['vx'][str(target)] * 1e3:.1f}" for target in sizing.TARGETS] +
                     [f"{entry['i1'][str(target)]:.2f} / {entry['i2'][str(target)]:.2f}" for target in sizing.TARGETS] +
                     [f"{entry['vx_top'] * 1e3:.0f}", f"{entry['margin_top'] * 1e3:.0f}"])
-    header = ["Corner", "β1 (µA/V²)", "V_ov1 (V)"] + [f"V_X at {target} (mV)" for target in sizing.TARGETS] + \
+    header = ["Corner", "β1 (µA/V²)", "n", "V_ov1 (V)"] + [f"V_X at {target} (mV)" for target in sizing.TARGETS] + \
              [f"I1 / I2 at {target} (µA)" for target in sizing.TARGETS] + ["V_X at VCON_MAX (mV)", "triode margin (mV)"]
     out.append(table(header, rows))
 

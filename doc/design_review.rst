@@ -80,8 +80,12 @@ Findings
        design aims at 4 mV of true sigma with M3 at 200 µm² or more, and
        offset, loop and wake-up are resolved together before any block
        layout.
-     - Sizing test comparing the offset prediction with a 40-sample mismatch
-       run of the half circuit, and the offset row. Not built yet.
+     - ``test_offset_against_mismatch_runs`` in ``tests/test_sizing.py``
+       compares the sizing prediction with 40 mismatch runs of the core at
+       tt and Gm = 10 µA/V, within 25 % (4.74 mV predicted, 4.56 mV
+       simulated). ``make study`` records the sigma at every target (4.56,
+       2.65 and 2.03 mV with M3 at 800 µm², k = 1 and Io = 1.4 µA, see
+       *Half-circuit study*). The offset row of ``gm_cell`` is not built yet.
    * - 5
      - Geometry check merges devices that share a gate
      - The M3 pair drawn AABB, or a mirror drawn A B B C C, has every gate on
@@ -105,7 +109,11 @@ Findings
        doubled device doubles I1 (about 150 µA at ff -40 °C). An entry
        against ``spec:gm_low`` stays only if the final design catches the
        fault without a change made for that purpose.
-     - The wide_triode entry in ``signoff/gm_cell.toml``. Not built yet.
+     - ``test_wide_triode_device`` in ``tests/test_sizing.py``: with M1 at
+       twice its W, sizing predicts 175.8 µA at VCON_MAX at ff -40 °C and a
+       gm_low of 12.85 µA/V at ss 85 °C for the chosen design, so the fault
+       would show on both rows. The wide_triode entry in
+       ``signoff/gm_cell.toml`` is not built yet.
    * - 7
      - open_startup caught only by drift
      - Io = 0 stands in for a dead bias core at ss 85 °C. The Gm path still

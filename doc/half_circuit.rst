@@ -294,10 +294,18 @@ sigma times its gain to the input:
      - gm10 / (2 k gm1)
 
 The total is the root sum of squares of both sides. Gm is 2 k gm1 at the V_X
-that VCON gives. Sizing refuses a design whose triode margin
-V_ov1 - 0.1 V - V_X is negative at VCON_MAX at any corner, whose Io is not
-below I1 at Gm = 10 µA/V, or whose control range does not reach every target
-at every corner.
+that VCON gives.
+
+M1 follows I1 = β1 (V_ov1 V_X - n V_X² / 2) with a slope factor n of 1.21 to
+1.27 for this long device, so it saturates at V_X = V_ov1 / n. Sizing takes
+β1 from gm1 / V_X and n from the slope of gds1, and the triode margin it
+reports is V_ov1 / n - 0.1 V - V_X. At VCON_MAX that margin is 85 mV at tt,
+100 mV at ss 85 °C and 68 mV at ff -40 °C. A fit of the plain triode equation
+to I1 alone folds n into β1 and reads Gm about 25 % high.
+
+Sizing refuses a design whose triode margin is negative at VCON_MAX at any
+corner, whose Io is not below I1 at Gm = 10 µA/V, or whose control range does
+not reach every target at every corner.
 
 Against the simulated figures of the chosen design, sizing is within 1.6 % on
 VCON at every target, within 6 % on gm_high (it neglects the finite output
