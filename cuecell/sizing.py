@@ -13,6 +13,8 @@ SLOPE_STEP = 0.01
 # drain of M3 above its source while the loop holds Y
 M3_HEADROOM = 0.3
 MISMATCH_COPIES = 80
+# thin-oxide capacitance in fF/um2
+COX = 8.3
 
 
 class SizingError(ValueError):
@@ -187,7 +189,7 @@ def mismatch_deck(design, models=None, seed=1):
         "m5": (design.m5, 0.8, 0.55),
     }
     lines = ["* threshold spread of the matched units of gm_core", spice.header(corner, seed, True, models).rstrip("\n")]
-    control = [".control", "set wr_singlescale", "op"]
+    first, second = [".control", "set wr_singlescale", "op"], ["op"]
     for name, (unit, drain, gate) in biases.items():
         pmos = unit.model.startswith("p")
         branches = []
@@ -202,16 +204,13 @@ def mismatch_deck(design, models=None, seed=1):
             branches.append(f"v{node}#branch")
         lines.append(f"vdrain_{name} drain_{name} 0 {drain}")
         lines.append(f"vgate_{name} g_{name} 0 {gate}")
-        control.append(f"wrdata {name}.dat " + " ".join(branches))
-    control.append("op")
-    for name, (unit, drain, gate) in biases.items():
-        step = -0.001 if unit.model.startswith("p") else 0.001
-        control.insert(-1, f"alter vgate_{name} dc = {gate + step}")
-    for name in biases:
-        branches = " ".join(f"v{name}_{copy}#branch" for copy in range(MISMATCH_COPIES))
-        control.append(f"wrdata {name}_step.dat {branches}")
+        first.append(f"wrdata {name}.dat " + " ".join(branches))
+        # one millivolt more gate drive for the transconductance
+        step = -0.001 if pmos else 0.001
+        first.append(f"alter vgate_{name} dc = {gate + step}")
+        second.append(f"wrdata {name}_step.dat " + " ".join(branches))
     lines.append(f"vsupply vdd 0 {corner.vdd}")
-    lines += control + [".endc", ".end"]
+    lines += first + second + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -498,9 +497,6 @@ def predict(design, characterisations, spread=None):
         prediction.offset = {target: offset_table(design, characterisations["tt"], spread, target)
                              for target in TARGETS}
     # gate area on Y a side, at two thirds of the oxide capacitance in saturation
-    prediction.c_y = 2 / 3 * COX * (design.m2.area + design.m4.area + design.m9.area) * 1e-12
+    prediction.c_y = 2 / 3 * COX * (design.m2.area + design.m4.area + design.m9.area) * 1e-15
     return prediction
 
-
-# thin oxide capacitance, F/um2 x 1e12
-COX = 8.3e-3
