@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import sizing, spice
+from . import loop, sizing, spice, wake
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "xschem" / "gm_core.spice"
@@ -15,24 +15,30 @@ PAIRS = [(ROOT / "build" / "xschem" / "gm_input_pair.spice", "gm_input_pair"),
 PARAMETERS = ROOT / "design" / "gm_cell" / "params.spice"
 BENCHES = ROOT / "benches" / "core"
 SAMPLES = 40
+LOOP_CORE = ROOT / "build" / "study" / "gm_core_loop.spice"
+DYNAMIC = ("gm_ac", "loop", "step", "step_resistor", "wakeup")
 
 
 def bench_parameters(path=PARAMETERS):
     values = sizing.read_parameters(path)
-    for name in ("vcm", "vcon_min", "vcon_max", "vcp", "vcn", "ibias"):
+    for name in ("vcm", "vcon_min", "vcon_max", "vcp", "vcn", "ibias", "t_sleep"):
         if name not in values:
             raise sizing.SizingError(f"{path} has no .param {name}")
     return values
 
 
-def jobs(samples=SAMPLES):
+def jobs(samples=SAMPLES, dynamic=True):
     """Every run of the study: (bench, corner, gm_target, seed, mismatch)."""
     found = []
     for corner in spice.SIGNED_OFF:
         found.append(("gm", corner, None, 1, False))
+        if dynamic:
+            found.append(("pd", corner, None, 1, False))
         for target in sizing.TARGETS:
             found.append(("thd", corner, target, 1, False))
             found.append(("offset", corner, target, 1, False))
+            if dynamic:
+                found += [(bench, corner, target, 1, False) for bench in DYNAMIC]
     for target in sizing.TARGETS:
         for seed in range(1, samples + 1):
             found.append(("offset", "tt", target, seed, True))
@@ -44,18 +50,44 @@ def deck(job, values, core=CORE):
     params = dict(values)
     if target is not None:
         params["gm_target"] = target
-    return spice.assemble(BENCHES / f"{bench}.sp", includes=[core], params=params,
+    include = LOOP_CORE if bench == "loop" else core
+    return spice.assemble(BENCHES / f"{bench}.sp", includes=[include], params=params,
                           corner=spice.CORNERS[corner], seed=seed, mismatch=mismatch)
+
+
+def write_loop_core(core=CORE, path=LOOP_CORE):
+    """The core with side A's regulation loop opened at the gates on Y, for the loop-gain bench."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(loop.break_loop(Path(core).read_text()))
+    return path
+
+
+def run_one(job, deck_text, folder):
+    bench = job[0]
+    if bench == "loop":
+        return loop.measure(deck_text, folder)
+    found = spice.run(deck_text, folder)
+    if bench == "wakeup":
+        try:
+            times = wake.wake_time(Path(folder))
+        except wake.WakeError as error:
+            raise sizing.SizingError(f"{folder}: {error}") from None
+        found.update(t_wake=times["wake"] * 1e6, t_wake_gm=times["gm"] * 1e6, t_wake_cm=times["cm"] * 1e6)
+        # about 100 MB a run, and nothing reads it again
+        (Path(folder) / wake.RAW).unlink()
+    return found
 
 
 def run_jobs(job_list, values, folder, workers=None, core=CORE):
     folder = Path(folder)
+    if any(job[0] == "loop" for job in job_list):
+        write_loop_core(core)
 
     def one(indexed):
         index, job = indexed
         bench, corner, target, seed, mismatch = job
         name = f"{bench}_{corner}_{target or 'all'}_{'mm' if mismatch else 'nom'}{seed:02d}"
-        return job, spice.run(deck(job, values, core), folder / name)
+        return job, run_one(job, deck(job, values, core), folder / name)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, enumerate(job_list)))
@@ -71,15 +103,28 @@ def summarise(results):
         if bench == "gm":
             for name in ("gm_low", "gm_high", "idd_top", "vcon_10", "vcon_30", "vcon_50"):
                 entry[name] = need(found, name, bench, corner)
+        elif bench == "pd":
+            entry["idd_off"] = need(found, "idd_off", bench, corner)
         else:
-            figure = "thd_db" if bench == "thd" else "vos"
-            entry[f"{figure}_{target}"] = need(found, figure, bench, corner)
+            for figure in FIGURES[bench]:
+                entry[f"{figure}_{target}"] = need(found, figure, bench, corner)
     for target, values in summary["mismatch"].items():
         if len(values) < 2:
             raise sizing.SizingError(f"only {len(values)} mismatch samples at Gm = {target} uA/V")
         summary["mismatch"][target] = {"samples": len(values), "mean": statistics.mean(values),
                                        "sigma": statistics.stdev(values), "values": values}
     return summary
+
+
+FIGURES = {
+    "thd": ("thd_db",),
+    "offset": ("vos",),
+    "gm_ac": ("gm_bandwidth", "gm_peaking"),
+    "loop": ("loop_ugf", "loop_pm"),
+    "step": ("step_settle", "step_overshoot"),
+    "step_resistor": ("resistor_settle", "resistor_overshoot"),
+    "wakeup": ("t_wake", "t_wake_gm", "t_wake_cm", "cm_error"),
+}
 
 
 def need(found, name, bench, corner):
@@ -177,6 +222,27 @@ def report(summary, predicted, design, spread):
     header = ["Gm target (µA/V)"] + [f"THD {corner} (dB)" for corner in corners] + \
              [f"offset {corner}, no mismatch (mV)" for corner in corners]
     out.append(table(header, rows))
+
+    if all("idd_off" in summary["corners"][corner] for corner in corners):
+        out += ["Dynamic figures", "---------------", "",
+                "Supply current with PD asserted at VCON_MAX (µA): " +
+                ", ".join(f"{summary['corners'][corner]['idd_off']:.4f} at {corner}" for corner in corners) + ".",
+                ""]
+        columns = (("loop_ugf", "loop unity gain (kHz)", 1e-3, ".0f"), ("loop_pm", "phase margin (°)", 1, ".1f"),
+                   ("gm_bandwidth", "Gm bandwidth (kHz)", 1e-3, ".0f"), ("gm_peaking", "Gm peaking (dB)", 1, ".2f"),
+                   ("step_settle", "step settling, outputs held (µs)", 1, ".2f"),
+                   ("step_overshoot", "overshoot, outputs held (%)", 1, ".1f"),
+                   ("resistor_settle", "step settling as a resistor into 1 pF (µs)", 1, ".2f"),
+                   ("resistor_overshoot", "overshoot as a resistor (%)", 1, ".1f"),
+                   ("t_wake", "wake-up (µs)", 1, ".2f"), ("t_wake_gm", "wake-up of Gm (µs)", 1, ".2f"),
+                   ("t_wake_cm", "wake-up of the common mode (µs)", 1, ".2f"))
+        rows = []
+        for corner in corners:
+            for target in sizing.TARGETS:
+                entry = summary["corners"][corner]
+                rows.append([corner, f"{target}"] +
+                            [format(entry[f"{name}_{target}"] * scale, spec) for name, _, scale, spec in columns])
+        out.append(table(["Corner", "Gm target (µA/V)"] + [title for _, title, _, _ in columns], rows))
 
     out += ["Offset over mismatch at tt", "--------------------------", ""]
     rows = []

@@ -88,7 +88,8 @@ def test_gm_follows_schematic_at_tt(design, data, prediction, core, tmp_path):
         "einn inn cm vid 0 -0.5",
         f"voutp outp 0 {vcm}",
         f"voutn outn 0 {vcm}",
-        "xdut inp inn outp outn vcon vcp vcn ibias vdd 0 gm_core",
+        "vpd pd 0 0",
+        "xdut inp inn outp outn vcon vcp vcn ibias pd vdd 0 gm_core",
         ".control",
     ]
     for index, vcon in enumerate(points):

@@ -6,6 +6,7 @@ vcp vcp 0 {vcp}
 vcn vcn 0 {vcn}
 ibias ibias 0 {ibias}
 vcon vcon 0 {vcon_min}
+vpd pd 0 0
 
 * input around vcm, v_id is the voltage of vdiff
 vcm cm 0 {vcm}
@@ -17,7 +18,7 @@ einn inn cm vid 0 -0.5
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 
-xdut inp inn outp outn vcon vcp vcn ibias vdd 0 gm_core
+xdut inp inn outp outn vcon vcp vcn ibias pd vdd 0 gm_core
 
 .control
 set num_threads=1

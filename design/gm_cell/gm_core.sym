@@ -20,6 +20,7 @@ L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
 L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=INP dir=in}
@@ -30,6 +31,7 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=VCON dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=VCP dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VCN dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=IBIAS dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=PD dir=in}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 T {@symname} -75 -140 0 0 0.25 0.25 {}
@@ -42,5 +44,6 @@ T {VCON} -75 -6 0 0 0.2 0.2 {}
 T {VCP} -75 14 0 0 0.2 0.2 {}
 T {VCN} -75 34 0 0 0.2 0.2 {}
 T {IBIAS} -75 54 0 0 0.2 0.2 {}
+T {PD} -75 74 0 0 0.2 0.2 {}
 T {VDD} 4 -96 0 0 0.2 0.2 {}
 T {VSS} 4 84 0 0 0.2 0.2 {}
