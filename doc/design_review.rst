@@ -39,9 +39,11 @@ Findings
      - A (supply_current_off)
      - PD disconnects the M3 gate line from VCON and pulls it to VSS, or
        opens the drain of M3. Every branch is listed with its state under PD.
-     - Half-circuit PD run at VCON_MAX at every signed-off corner, and the
-       supply_current_off row of the gm bench (``idd_off``) at VCON_MAX.
-       Not built yet.
+     - ``benches/core/pd.sp`` in ``make study``: the core draws 0.4, 1.8 and
+       0.1 nA with PD asserted at VCON_MAX at tt, ss 85 °C and ff -40 °C, with
+       the M3 gate line pulled to VSS and every mirror and Io source cut (see
+       *Half-circuit study*, Power-down). The supply_current_off row of
+       ``gm_cell`` is not built yet.
    * - 2
      - Slow wake-up from Y at VDD
      - Gm = 10 µA/V, PD released with ideal bias present at once. The output
@@ -53,9 +55,12 @@ Findings
        mirror sources with one switch per unit, or Y is precharged at wake.
        The wake budget carries C_Y ΔV_Y / (I1 - Io), and the design states
        the longest sleep for which its wake-up figure holds.
-     - Half-circuit wake runs at every signed-off corner and Gm target, and
-       the wakeup row of the wakeup bench, which sleeps at least the stated
-       time. Not built yet.
+     - ``benches/core/wakeup.sp`` with ``cuecell.wake`` in ``make study``,
+       at every corner and Gm target after the stated longest sleep of 100 µs.
+       Y is held asleep, and the C_Y ΔV_Y / (I1 - Io) term is 0.10 µs at tt and
+       10 µA/V. The wake-up itself is 1.29 to 4.79 µs and fails the 2 µs row at
+       six of nine points, because the regulation loop settles slowly at the
+       bottom of the range. Four attempts are recorded and the row stays open.
    * - 3
      - Uncompensated regulation loop
      - tt, Gm = 10 µA/V. With 100 µm² mirror units the Gm bandwidth is 140
@@ -66,9 +71,12 @@ Findings
      - The loop is designed and compensated explicitly. Phase margin, Gm
        bandwidth and step response are shown for each Gm target at each
        signed-off corner.
-     - AC and step runs of the half circuit and of the resistor connection,
-       kept as sizing tests, and ``gm_bandwidth`` printed by the phase bench.
-       Not built yet.
+     - ``benches/core/loop.sp`` (double injection, ``cuecell.loop``),
+       ``gm_ac.sp``, ``step.sp`` and ``step_resistor.sp`` in ``make study``:
+       phase margin 57 to 86°, Gm bandwidth 0.30 to 2.6 MHz, Gm peaking at most
+       0.29 dB, and 70 to 102 % overshoot as a resistor into 1 pF. The
+       ``gm_bandwidth`` figure of the phase bench of ``gm_cell`` is not built
+       yet.
    * - 4
      - Offset budget does not close
      - tt, Gm = 10 µA/V, V_X about 33 mV. The gain from a V_X error to the
@@ -169,8 +177,10 @@ Findings
      - The test signal comes from a bench voltage source through large bench
        resistors (about 40 mV differential), and every node stays within the
        rails while the cell sleeps.
-     - A check in the wakeup bench that no node leaves the rails by more
-       than 0.1 V during PD. Not built yet.
+     - ``cuecell.wake`` fails a wake-up run in which any node leaves the
+       rails by more than 0.1 V while asleep (cases in ``tests/test_wake.py``).
+       The core's wake-up runs pass it. Attempt 3 on wake-up was caught by it,
+       when X fell to -0.27 V.
 
 Found sound
 -----------

@@ -4,9 +4,9 @@ Half-circuit study
 The core of ``gm_cell`` (``design/gm_cell/gm_core.sch``) holds both halves of the
 active-cascode triode transconductor, the output mirrors with their cascodes and
 the Io sources. Bias currents and cascode gate voltages come from testbench
-sources. This page gives the static design of the core. The regulation loop,
-power-down and wake-up are designed in the dynamic study, which starts from these
-sizes.
+sources. This page gives the design of the core at the three signed-off
+corners: its sizes and static figures, its power-down, its regulation loop and
+its wake-up.
 
 Each side has a triode device M1 with its gate on the input, a regulation device
 M3 with its gate on VCON and its source on X, an Io source M5 that pulls Y up,
@@ -58,7 +58,7 @@ holds the operating values.
      - 4 / 1
      - 2
      - 8
-     - pMOS cascodes, gate on VCP
+     - pMOS cascodes, gate on VCPI (VCP while awake)
    * - M10A, M10B, M11A, M11B
      - nfet_01v8
      - 4 / 10
@@ -70,13 +70,55 @@ holds the operating values.
      - 4 / 1
      - 2
      - 8
-     - nMOS cascode, gate on VCN
+     - nMOS cascode, gate on VCNI (VCN while awake)
    * - M5A, M5B, M5R
      - pfet_01v8
      - 3.3 / 20
      - 2
      - 132
      - Io sources and their reference
+   * - MS5A, MS5B, MS5R
+     - pfet_01v8
+     - 2 / 0.5
+     - 1
+     -
+     - Io switches (MS5R always on)
+   * - MD2A, MD2B
+     - nfet_01v8
+     - 2 / 0.5
+     - 2
+     -
+     - power-down switch in the drain of M2
+   * - MD10A, MD10B
+     - nfet_01v8
+     - 2 / 0.5
+     - 2
+     -
+     - power-down switch in the diode connection of M10
+   * - MSGP, MSGN
+     - nfet_01v8
+     - 2 / 0.15, 1 / 0.15
+     - 1
+     -
+     - M3 gate line from VCON, pulled low in power-down
+   * - MCPP, MCPU
+     - nfet_01v8, pfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - cascode gate line VCPI from VCP, pulled to VDD in power-down
+   * - MCNP, MCND
+     - pfet_01v8, nfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - cascode gate line VCNI from VCN, pulled to VSS in power-down
+   * - MINVP, MINVN
+     - pfet_01v8, nfet_01v8
+     - 1 / 0.15, 0.5 / 0.15
+     - 1
+     -
+     - PD inverter
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +253,8 @@ corner for THD and the sample sigma of 40 mismatch runs at tt.
 Figures of the chosen design
 ----------------------------
 
-The run of ``make study`` on the chosen design gave the figures below. The
+The run of ``make study`` on the chosen design, with its power-down devices,
+gave the figures below. The
 full tables, with the sizing prediction beside each simulated figure, are on
 the generated page *Half-circuit figures*.
 
@@ -231,8 +274,8 @@ the generated page *Half-circuit figures*.
    * - gm_high (µA/V)
      - ≥ 50
      - 64.0
-     - 51.9
-     - 84.9
+     - 52.0
+     - 85.0
    * - supply current at VCON_MAX (µA)
      - ≤ 100
      - 66.3
@@ -240,9 +283,9 @@ the generated page *Half-circuit figures*.
      - 80.6
    * - THD at 10 / 30 / 50 µA/V (dB)
      - ≤ -40
-     - -47.7 / -68.9 / -61.4
-     - -49.8 / -75.0 / -57.3
-     - -43.1 / -64.7 / -63.1
+     - -47.5 / -68.4 / -61.2
+     - -49.6 / -73.9 / -57.1
+     - -43.0 / -64.4 / -62.8
    * - offset sigma at 10 / 30 / 50 µA/V, 40 samples (mV)
      - ≤ 5
      - 4.56 / 2.65 / 2.03
@@ -252,7 +295,7 @@ the generated page *Half-circuit figures*.
 The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40 samples
 estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample gives
 4.56 mV, so that aim is not reached. The THD stretch row (≤ -50 dB) is not met
-at Gm = 10 µA/V at any corner, with -43.1 dB at ff -40 °C as the worst figure.
+at Gm = 10 µA/V at any corner, with -43.0 dB at ff -40 °C as the worst figure.
 At Gm = 10 µA/V the fundamental of the output current at 200 kHz is 83 to 88 %
 of its DC value, so the Gm bandwidth there is near 340 kHz and the loop no
 longer holds V_X well. At 30 and 50 µA/V it is 97 % or more.
@@ -325,24 +368,244 @@ Kit facts found on the way
   figures page. Referred to 1 µm² of gate, pfet_01v8_lvt is about 9.0 mV·µm a
   device, against 6.3 for pfet_01v8.
 
-Open for the dynamic study
---------------------------
+Power-down
+----------
 
-* The Gm bandwidth at Gm = 10 µA/V (near 340 kHz) and the THD stretch row.
-  C_Y is 2.8 pF a side and gm2 is smallest at the bottom of the range.
-* The loop of the first cut oscillated near 1.4 MHz at ss 85 °C and the top of
-  the range. The chosen design shows no oscillation in the THD runs, but its
-  phase margin is not measured yet.
-* The Io bias line carries the gates of M5A, M5B and M5R, about 400 µm² in all.
-* The inverting mirror copies a little low, because M10 sits at a larger
-  V_DS than M11 under its cascode. Each output then sources a small
-  common-mode current, which the CMFB must absorb.
+PD is active high. An inverter inside the core makes PDB. Power-down cuts every
+path from VDD to VSS, and it keeps node Y and the gate line NA of the nMOS
+mirror at their operating voltages, so they need not be recharged at wake.
+Most of the capacitance on Y is the gate-to-channel capacitance of M2, M4 and
+M9, so those devices keep their sources on VDD, and their current is cut at
+the drain side. Cutting them at their sources was tried first. The source
+nodes then collapsed and pulled Y from 0.81 V to about 0.2 V within 40 ns,
+which would have cost about 1.3 µs of wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Devices in power-down
+     - State of the branch
+   * - Io sources M5A, M5B
+     - MS5A, MS5B open
+     - cut at the source
+   * - Io reference M5R
+     - MS5R always on (it matches MS5 so that Io stays at 1 : 1)
+     - the bias current is off (a testbench source now, the bias core in
+       ``gm_cell``)
+   * - regulation devices M3A, M3B
+     - MSGP open, MSGN pulls the gate line G3 to VSS
+     - M3 off
+   * - M2A, M2B
+     - MD2A, MD2B open between M2 and X
+     - no current. The channel of M2 stays on VDD, so Y keeps its charge.
+   * - output mirrors M4, M9 with cascodes M6, M7
+     - MCPP open, MCPU pulls the cascode gate line VCPI to VDD
+     - M6 and M7 off
+   * - nMOS mirror M10, M11 with cascode M12
+     - MD10A, MD10B open the diode connection of M10. MCNP open, MCND pulls
+       VCNI to VSS.
+     - M12 off, NA floats
+   * - triode devices M1A, M1B
+     - none
+     - X falls to VSS through M1
+   * - inverter MINVP, MINVN
+     - none
+     - static CMOS
+
+The supply current with PD asserted at VCON_MAX is 0.4 nA at tt, 1.8 nA at
+ss 85 °C and 0.1 nA at ff -40 °C (``benches/core/pd.sp``), against the
+0.1 µA limit.
+
+While asleep, Y first rises by 65 to 75 mV as the channels of M2, M4 and M9
+fill in, and NA falls by about 110 mV. Scratch transient runs of the core with
+the study's biases then gave, at ss 85 °C, a further drift of 13 mV on Y and
+26 mV on NA over 100 µs. Over 1 ms NA rose to 0.98 V, and over 10 ms to 1.80 V,
+because the off-leakage of M7 charges it. The design states 100 µs as the
+longest sleep for which its wake-up figures hold, and the wakeup testbench
+sleeps 100 µs (``t_sleep`` in ``design/gm_cell/params.spice``).
+
+Regulation loop
+---------------
+
+The loop gain is measured on side A by double injection at the break between
+the drains on Y (M3A, M5A) and the gates on Y (M2A, M4A, M9A). ``cuecell.loop``
+makes a copy of the core netlist with those gates on their own net, and
+``benches/core/loop.sp`` injects a voltage and a current there. The return
+ratio is (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone would be wrong
+on this loop, because Y is driven by current sources and its capacitance sits
+on the load side. No compensation is added, since the phase margin is at least
+57° everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gm target (µA/V)
+     - Corner
+     - Loop unity gain (kHz)
+     - Phase margin (°)
+     - Gm bandwidth (kHz)
+     - Gm peaking (dB)
+     - Step, outputs held: settling (µs) / overshoot (%)
+     - Step as a resistor into 1 pF: settling (µs) / overshoot (%)
+   * - 10
+     - tt / ss 85 °C / ff -40 °C
+     - 282 / 300 / 260
+     - 83.7 / 81.7 / 85.9
+     - 336 / 371 / 302
+     - 0 / 0 / 0
+     - 2.33 / 0, 2.13 / 0, 2.56 / 0
+     - 1.55 / 70, 1.83 / 71, 1.61 / 70
+   * - 30
+     - tt / ss 85 °C / ff -40 °C
+     - 670 / 713 / 606
+     - 73.4 / 69.4 / 77.6
+     - 1024 / 1254 / 818
+     - 0 / 0 / 0
+     - 0.82 / 0, 0.66 / 0, 0.99 / 0
+     - 1.08 / 88, 1.37 / 90, 0.85 / 85
+   * - 50
+     - tt / ss 85 °C / ff -40 °C
+     - 1024 / 1104 / 915
+     - 64.2 / 57.1 / 71.2
+     - 2159 / 2600 / 1527
+     - 0 / 0.29 / 0
+     - 0.35 / 0.7, 0.54 / 6.9, 0.56 / 0
+     - 1.38 / 98, 2.69 / 102, 0.79 / 95
+
+The Gm bandwidth follows the loop, which is slowest at the bottom of the range
+where gm2 is smallest. Gm itself shows no peaking above 0.3 dB. The cell
+connected as a resistor into 1 pF per output rings with 70 to 102 % overshoot,
+because the Gm bandwidth (0.3 to 2.6 MHz) lies below the crossover of that
+outer loop near Gm / (2π C), 1.6 to 8 MHz. At ss 85 °C and Gm = 50 µA/V the
+ringing lasts 2.69 µs, longer than the wake-up budget.
+
+Wake-up
+-------
+
+``benches/core/wakeup.sp`` connects the core as a resistor with 1 pF to
+ground on each output, drives it from ±40 mV through bench resistors of 1/Gm,
+and adds an ideal common-mode feedback of 100 µA/V that stands in for the
+CMFB of ``gm_cell``. The core is awake for 5 µs, asleep for 100 µs, and awake
+again. ``cuecell.wake`` takes the settled values from a PD = 0 operating point
+of the same deck and reports the time after PD falls at which Gm stays within
+1 % and the output common mode within 10 mV. It also checks that no node
+leaves the rails by more than 0.1 V while asleep, and that the sleeping supply
+current is below 1 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gm target (µA/V)
+     - tt (µs)
+     - ss 85 °C (µs)
+     - ff -40 °C (µs)
+   * - 10
+     - 2.75
+     - 2.72
+     - 2.82
+   * - 30
+     - 1.68
+     - 2.24
+     - 1.57
+   * - 50
+     - 2.38
+     - 4.79
+     - 1.29
+
+The wake-up row (at most 2 µs) is met at three of the nine points. In every
+case Gm is the slower part, and the common mode settles within 0.05 µs. At
+Gm = 10 µA/V, Gm is proportional to V_X (about 32 mV at tt), so 1 % of Gm means
+V_X within about 0.3 mV. The regulation loop has a time constant near 0.56 µs
+there (unity gain at 282 kHz), so any disturbance of X or Y at wake needs about
+4.6 time constants, near 2.6 µs, to settle to that accuracy. At the top of the
+range at ss 85 °C the ringing of the resistor connection dominates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step of the wake-up budget
+     - Budget (µs)
+     - Core study at tt, Gm = 10 µA/V
+   * - bias core start and distribution
+     - 0.4
+     - not part of the core study. The bias is ideal and present at once.
+   * - Y from its sleeping voltage, C_Y ΔV_Y / (I1 - Io)
+     - 0.5
+     - 2.8 pF × 31 mV / 0.9 µA = 0.10 (ΔV_Y after a 20 µs sleep)
+   * - regulation loops and mirrors
+     - 0.3
+     - loop time constant 0.56 µs, so V_X needs about 2.6 µs to reach 1 %
+   * - output settling into 1 pF
+     - 0.5
+     - the resistor connection rings, 1.55 µs to 1 %
+   * - reserve
+     - 0.3
+     -
+   * - total
+     - 2.0
+     - 2.75 measured
+
+Attempts on wake-up
+~~~~~~~~~~~~~~~~~~~
+
+Each attempt below was simulated with the benches of this study on a scratch
+copy of the core netlist. None is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1 (kept)
+     - the design above
+     - 2.72 to 2.82 µs at Gm = 10 µA/V, 4.79 µs at ss 85 °C and 50 µA/V
+   * - 2
+     - a capacitor of 0.5 or 2 pF from X to Y on each side, in parallel with
+       M3
+     - Gm bandwidth at tt falls from 336 to 282 and 188 kHz at 10 µA/V, and
+       from 2.16 to 1.59 and 0.94 MHz at 50 µA/V. At the bottom of the range X
+       is a low-impedance node (gds1 + gm3' near 120 µA/V against gm2 near
+       10 µA/V), so the capacitive path cannot hold it.
+   * - 3
+     - X held while asleep: a switch between each M1 and X, and a transmission
+       gate in the drain of M3 in place of pulling its gate low (pulling the
+       gate low then kicked the floating X to -0.27 V)
+     - 2.66 to 2.79 µs at Gm = 10 µA/V and 5.04 µs at ss 85 °C and 50 µA/V, no
+       better, because the loop time constant dominates
+   * - 4
+     - mirror units of L = 6 µm and 4 µm at the same W/L (C_Y near 1.0 and
+       0.45 pF)
+     - Gm bandwidth at tt rises to 1.09 and 3.75 MHz at 10 µA/V and to 6.7 and
+       11.0 MHz at 50 µA/V. Wake-up at 10 µA/V becomes 2.79 to 4.17 µs
+       (L = 6 µm) and 2.95 to 4.23 µs (L = 4 µm), and at 50 µA/V the resistor
+       connection does not settle within 10 µs. Sizing predicts 5.75 mV of
+       offset sigma at L = 6 µm.
+
+Faster mirrors buy Gm bandwidth only with offset, and they did not shorten the
+wake-up in these runs. The wake-up row therefore stays open at Gm = 10 µA/V and
+at the top of the range at ss 85 °C, with 4.79 µs as the worst figure.
+
+Open items
+----------
+
+* The wake-up row, as above.
+* The excess phase of the integrator at 4 MHz (a stretch row). With a Gm
+  bandwidth of 0.3 to 2.6 MHz it will be far above 3°. The phase bench is not
+  built yet.
+* At wake the cascode nodes PA, QA and RA recharge through M6, M7 and M12, and
+  each output takes a common-mode pulse of about 200 fC, which the CMFB of
+  ``gm_cell`` has to absorb.
+* Over sleeps of 1 ms and longer, NA drifts up, and M11 sinks a surge from its
+  output at wake.
 
 Running the study
 -----------------
 
 ``make study`` netlists the schematics, runs sizing and every bench at every
 corner and target, with 40 mismatch samples at tt for each target, and writes
-``doc/half_circuit_figures.rst`` and ``build/study/figures.json``. It makes 21
-nominal runs, 120 mismatch runs and 4 sizing runs, and took about 1.5 minutes
-on 8 cores.
+``doc/half_circuit_figures.rst`` and ``build/study/figures.json``. It makes 69
+nominal runs, 120 mismatch runs and 4 sizing runs. On 8 cores the static
+benches alone take about 1.5 minutes, and the whole study took 15.5 minutes,
+most of it in the wake-up and resistor-step transients.

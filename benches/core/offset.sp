@@ -36,7 +36,7 @@ meas dc vcon_target when gm=$&gm_target rise=1
 alter vcon dc = $&vcon_target
 
 * v_id where the differential output current crosses zero
-dc vdiff -0.1 0.1 0.0002
+dc vdiff -0.1 0.1 0.001
 let idiff = voutp#branch - voutn#branch
 meas dc vid_zero when idiff=0 cross=1
 let vos = 1000 * vid_zero
