@@ -579,9 +579,12 @@ copy of the core netlist. None is kept.
        0.45 pF)
      - Gm bandwidth at tt rises to 1.09 and 3.75 MHz at 10 µA/V and to 6.7 and
        11.0 MHz at 50 µA/V. Wake-up at 10 µA/V becomes 2.79 to 4.17 µs
-       (L = 6 µm) and 2.95 to 4.23 µs (L = 4 µm), and at 50 µA/V the resistor
-       connection does not settle within 10 µs. Sizing predicts 5.75 mV of
-       offset sigma at L = 6 µm.
+       (L = 6 µm) and 2.95 to 4.23 µs (L = 4 µm). At 50 µA/V no run gives a
+       figure. The resistor connection does not settle within 10 µs after
+       release (L = 6 µm at every corner, L = 4 µm at ff -40 °C), or a node of
+       the testbench's VCON-search instance leaves the rails while asleep and
+       the run is refused (L = 4 µm at tt and ss 85 °C). Sizing predicts
+       5.75 mV of offset sigma at L = 6 µm.
 
 Faster mirrors buy Gm bandwidth only with offset, and they did not shorten the
 wake-up in these runs. The wake-up row therefore stays open at Gm = 10 µA/V and
@@ -606,6 +609,6 @@ Running the study
 ``make study`` netlists the schematics, runs sizing and every bench at every
 corner and target, with 40 mismatch samples at tt for each target, and writes
 ``doc/half_circuit_figures.rst`` and ``build/study/figures.json``. It makes 69
-nominal runs, 120 mismatch runs and 4 sizing runs. On 8 cores the static
-benches alone take about 1.5 minutes, and the whole study took 15.5 minutes,
-most of it in the wake-up and resistor-step transients.
+nominal runs, 120 mismatch runs and 4 sizing runs. Its last run took 9.7
+minutes on 8 cores, most of it in the wake-up and resistor-step transients and
+the mismatch runs.
