@@ -237,11 +237,6 @@ def bounding_box(rects):
             max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-def ordered(nets, rail):
-    """Signal nets in name order, then the rail, which sits next to the tap strip."""
-    return sorted(net for net in nets if net != rail) + ([rail] if rail in nets else [])
-
-
 def parse_pattern(pattern, devices):
     if not isinstance(pattern, str) or not pattern:
         raise ParameterError("pattern", "an empty pattern")

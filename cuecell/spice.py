@@ -2,7 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +20,7 @@ class Corner:
     vdd: float = 1.8
 
 
-# the signed-off corners of gm_cell, and the crossing corners used by the study
+# the signed-off corners of gm_cell
 CORNERS = {
     "tt": Corner("tt", "tt", 27),
     "ss_hot": Corner("ss_hot", "ss", 85, "high", "high"),
@@ -104,15 +103,6 @@ def figures(output, where="output"):
         if match:
             values.setdefault(match.group(1), []).append(float(match.group(2)))
     return {name: found[-1] for name, found in values.items()}
-
-
-def run_many(decks, folder, workers=None):
-    """Run decks in parallel, one folder and one thread each, keeping their order."""
-    folder = Path(folder)
-    workers = workers or os.cpu_count() or 2
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run, deck, folder / f"run{index:03d}") for index, deck in enumerate(decks)]
-        return [job.result() for job in jobs]
 
 
 def assemble(bench, includes=(), params=None, corner=None, seed=1, mismatch=False):

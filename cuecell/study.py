@@ -68,10 +68,7 @@ def run_one(job, deck_text, folder):
         return loop.measure(deck_text, folder)
     found = spice.run(deck_text, folder)
     if bench == "wakeup":
-        try:
-            times = wake.wake_time(Path(folder))
-        except wake.WakeError as error:
-            raise sizing.SizingError(f"{folder}: {error}") from None
+        times = wake.wake_time(Path(folder))
         found.update(t_wake=times["wake"] * 1e6, t_wake_gm=times["gm"] * 1e6, t_wake_cm=times["cm"] * 1e6)
         # about 100 MB a run, and nothing reads it again
         (Path(folder) / wake.RAW).unlink()
@@ -154,7 +151,7 @@ def prediction_summary(prediction):
             "vcon_min_needed": prediction.vcon_min_needed, "vcon_max_needed": prediction.vcon_max_needed}
 
 
-def predict(folder, values, core=CORE):
+def predict(folder, core=CORE):
     design = sizing.read_design(core, PAIRS, PARAMETERS)
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=4) as pool:
@@ -279,11 +276,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values = bench_parameters()
-        design, prediction, spread = predict(args.out / "sizing", values)
+        design, prediction, spread = predict(args.out / "sizing")
         results = run_jobs(jobs(args.samples), values, args.out / "runs")
         summary = summarise(results)
         predicted = prediction_summary(prediction)
-    except (sizing.SizingError, spice.SpiceError) as error:
+    except (sizing.SizingError, spice.SpiceError, wake.WakeError) as error:
         print(f"cuecell.study: {error}", file=sys.stderr)
         return 1
     (args.out / "figures.json").write_text(json.dumps({"simulated": summary, "sizing": predicted}, indent=1))
