@@ -1,4 +1,6 @@
 PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 CELLS := gm_input_pair gm_regulator_pair
 SCHEMATICS := $(CELLS) gm_core
 SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
@@ -19,12 +21,17 @@ build/layout/$(1)/$(1).gds: build/xschem/$(1).spice $(SOURCES)
 endef
 $(foreach cell,$(CELLS),$(eval $(call layout_rule,$(cell))))
 
-test: all
-	$(PYTHON) -m pytest -q tests
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+test: all $(VENV)/.installed
+	$(VENV_PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-study: netlists
-	$(PYTHON) -m cuecell.study
+study: netlists $(VENV)/.installed
+	$(VENV_PYTHON) -m cuecell.study
 
 clean:
 	rm -rf build

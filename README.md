@@ -9,6 +9,8 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 
 `make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`. `make study` runs the half-circuit study (sizing and every core testbench at every corner, with 40 mismatch samples) and rewrites `doc/half_circuit_figures.rst`.
 
+`make test` and `make study` run Python in their own virtual environment, `build/venv`, which holds the project and its test extras (`pip install -e '.[test]'`). It is created on first use from the `python3` on the path (or `make PYTHON=...`) and made again when `pyproject.toml` changes. Creating it installs pytest from the package index. `make` alone uses `python3` directly and does not need pytest.
+
 ## Requirements
 
 | Tool | Use |
@@ -16,9 +18,9 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows. Only a last line of `SIGNOFF PASS` is signed off. |
 | Magic, netgen, xschem, ngspice | layout, LVS, netlisting and simulation |
 | sky130A under `$PDK_ROOT` | the process kit |
-| Python 3.11 with pytest | the library and its tests (`pip install -e '.[test]'`) |
+| Python 3.11 or later with the venv module | the library, and the virtual environment of the tests |
 
-`.ci/run` installs the Python packages in `build/venv`, runs `make test` with an empty home folder, and prints `signoff/pending`, the list of every row, cell, view and fault that is not built or not met yet.
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are present, runs `make` and `make test` with an empty home folder, and prints `signoff/pending`, the list of every row, cell, view and fault that is not built or not met yet.
 
 ## Layout
 
