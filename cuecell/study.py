@@ -68,10 +68,10 @@ def run_one(job, deck_text, folder):
         return loop.measure(deck_text, folder)
     found = spice.run(deck_text, folder)
     if bench == "wakeup":
-        times = wake.wake_time(Path(folder))
-        found.update(t_wake=times["wake"] * 1e6, t_wake_gm=times["gm"] * 1e6, t_wake_cm=times["cm"] * 1e6)
-        # about 100 MB a run, and nothing reads it again
-        (Path(folder) / wake.RAW).unlink()
+        found.update(wake.measure(folder))
+        # about 100 MB each, and nothing reads them again
+        for start in wake.STARTS:
+            wake.raw_path(folder, start).unlink()
     return found
 
 
@@ -120,7 +120,8 @@ FIGURES = {
     "loop": ("loop_ugf", "loop_pm"),
     "step": ("step_settle", "step_overshoot"),
     "step_resistor": ("resistor_settle", "resistor_overshoot"),
-    "wakeup": ("t_wake", "t_wake_gm", "t_wake_cm", "cm_error"),
+    "wakeup": ("t_wake", "t_wake_gm", "t_wake_cm", "t_wake_cold", "t_wake_sleep", "t_settle_vx", "t_settle_g3",
+               "t_settle_io", "q_vcon", "dv_vcon", "cm_error"),
 }
 
 
@@ -232,7 +233,11 @@ def report(summary, predicted, design, spread):
                    ("resistor_settle", "step settling as a resistor into 1 pF (µs)", 1, ".2f"),
                    ("resistor_overshoot", "overshoot as a resistor (%)", 1, ".1f"),
                    ("t_wake", "wake-up (µs)", 1, ".2f"), ("t_wake_gm", "wake-up of Gm (µs)", 1, ".2f"),
-                   ("t_wake_cm", "wake-up of the common mode (µs)", 1, ".2f"))
+                   ("t_wake_cm", "wake-up of the common mode (µs)", 1, ".2f"),
+                   ("t_wake_cold", "wake-up, cold start (µs)", 1, ".2f"),
+                   ("t_wake_sleep", "wake-up after a sleep (µs)", 1, ".2f"),
+                   ("t_settle_vx", "V_X settling (µs)", 1, ".2f"), ("t_settle_g3", "G3 settling (µs)", 1, ".2f"),
+                   ("t_settle_io", "Io settling (µs)", 1, ".2f"), ("q_vcon", "charge from VCON (fC)", 1, ".1f"))
         rows = []
         for corner in corners:
             for target in sizing.TARGETS:

@@ -7,17 +7,31 @@ from cuecell.spice import figures
 
 GM_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
+VX_TOLERANCE = 0.01
+# a strict band, because an error of the cascode gate lines reaches Gm only through the mirrors' output conductance
+CASCODE_TOLERANCE = 0.001
+HOLD_TOLERANCE = 0.010
 RAIL_MARGIN = 0.1
 SLEEP_CURRENT = 1e-6
 SLEEP_SETTLE = 1e-6
 SLEEP_AVERAGE = 1e-6
-RAW = "wake.raw"
+EDGE = 10e-9
+STARTS = ("cold", "sleep")
 LOGS = ("run.log", "run.out")
-NEEDED = ("vod_settled", "vcm_settled", "t_release", "v_test", "r_test")
+NEEDED = ("gm_settled", "vcm_settled", "xa_settled", "xb_settled", "g3_settled", "g5_settled", "vcpi_settled",
+          "vcni_settled", "conpin_settled", "g5_tolerance", "v_test", "t_release_cold", "t_release_sleep")
+# the VCON search instance and its sources, which do not sleep
+SEARCH = ("v(find", "v(xfind.")
+ORDER = ("t_wake", "t_wake_gm", "t_wake_cm", "t_wake_cold", "t_wake_sleep", "t_settle_vx", "t_settle_g3",
+         "t_settle_io", "t_settle_vcpi", "t_settle_vcni", "q_vcon", "dv_vcon")
 
 
 class WakeError(Exception):
     pass
+
+
+def raw_path(folder, start):
+    return Path(folder) / f"wake_{start}.raw"
 
 
 def read_raw(path):
@@ -109,16 +123,6 @@ def vector(vectors, name):
         raise WakeError(f"the raw file has no vector {name}") from None
 
 
-def apparent_gm(vod, v_test, r_test):
-    """Gm of the cell connected as a resistor, from the differential output voltage."""
-    return (v_test - vod) / (r_test * vod)
-
-
-def gm_band(gm, v_test, r_test, tolerance=GM_TOLERANCE):
-    """The v_od range in which apparent_gm stays within tolerance of gm (it falls as v_od rises)."""
-    return v_test / (1 + (1 + tolerance) * gm * r_test), v_test / (1 + (1 - tolerance) * gm * r_test)
-
-
 def settling_time(time, values, low, high, start, name="the signal"):
     """Time after start from which values stay inside [low, high], interpolated between points."""
     first = next((index for index, now in enumerate(time) if now >= start), None)
@@ -136,47 +140,74 @@ def settling_time(time, values, low, high, start, name="the signal"):
     return time[last] + step * (time[last + 1] - time[last]) - start
 
 
-def check_sleep(vectors, supply, vdd, release, margin=RAIL_MARGIN, current_limit=SLEEP_CURRENT,
-                settle=SLEEP_SETTLE):
-    """Fail unless every node stays near the rails while asleep and VDD draws little before release.
+def release(time, pd, vdd):
+    """The PD edges of a start, (rise, fall), each where PD crosses vdd / 2; rise is None if PD starts high."""
+    half = vdd / 2
+    crossings = [index for index in range(1, len(time)) if (pd[index - 1] > half) != (pd[index] > half)]
+    if not crossings:
+        raise WakeError("PD does not fall in the run")
 
-    supply is the name of the VDD source's branch current, negative while the source delivers current.
-    """
+    def at(index):
+        step = (half - pd[index - 1]) / (pd[index] - pd[index - 1])
+        return time[index - 1] + step * (time[index] - time[index - 1])
+
+    last = crossings[-1]
+    if pd[last] > half:
+        raise WakeError(f"PD rises at {at(last):.6g} s instead of falling")
+    return (at(crossings[-2]) if len(crossings) > 1 else None), at(last)
+
+
+def check_sleep(vectors, vdd, rise, fall):
+    """Fail unless the sleeping cell stays inside the rails, holds its outputs at VCM and draws little current."""
     time = vector(vectors, "time")
-    pd = vector(vectors, "v(pd)")
-    current = vector(vectors, supply)
-
-    # last rise of PD before release
-    before = [index for index, now in enumerate(time) if now <= release]
-    low = [index for index in before if pd[index] < vdd / 2]
-    if not low:
-        raise WakeError("PD is high from the start of the run")
-    if low[-1] == before[-1]:
-        raise WakeError("PD is not asserted before release")
-    start = time[low[-1] + 1] + settle
-    window = [index for index in before if time[index] >= start]
-    if not window:
-        raise WakeError(f"PD is asserted for less than {settle:.3g} s before release")
+    start = time[0] if rise is None else rise + SLEEP_SETTLE
+    window = [index for index, now in enumerate(time) if start <= now <= fall - EDGE]
+    if len(window) < 2:
+        raise WakeError(f"PD is asserted for less than {SLEEP_SETTLE:.3g} s before release")
 
     for name, values in vectors.items():
-        if not name.startswith("v("):
+        if not name.startswith("v(") or name.startswith(SEARCH):
             continue
         for index in window:
-            if not -margin <= values[index] <= vdd + margin:
+            if not -RAIL_MARGIN <= values[index] <= vdd + RAIL_MARGIN:
                 raise WakeError(f"asleep, {name} is {values[index]:.4f} V at {time[index]:.6g} s, "
-                                f"outside -{margin} to vdd + {margin} V")
+                                f"outside -{RAIL_MARGIN} to vdd + {RAIL_MARGIN} V")
+
+    vcm = vector(vectors, "v(cm)")
+    for name in ("v(outp)", "v(outn)"):
+        values = vector(vectors, name)
+        for index in window:
+            if not abs(values[index] - vcm[index]) <= HOLD_TOLERANCE:
+                raise WakeError(f"asleep, {name} is {1e3 * (values[index] - vcm[index]):.2f} mV from VCM at "
+                                f"{time[index]:.6g} s, so the outputs are not held at VCM")
 
     # trapezoidal integration leaves the supply current ringing from point to point (about 0.7 uA
     # in a sleeping transistor core), so the current is averaged over the last microsecond
-    tail = [index for index in window if time[index] >= release - SLEEP_AVERAGE]
+    current = vector(vectors, "i(vsupply)")
+    tail = [index for index in window if time[index] >= time[window[-1]] - SLEEP_AVERAGE]
     if len(tail) < 2:
         raise WakeError(f"fewer than two points in the last {SLEEP_AVERAGE:.3g} s before release")
     charge = sum((time[later] - time[earlier]) * (current[earlier] + current[later]) / 2
                  for earlier, later in zip(tail, tail[1:]))
     drawn = -charge / (time[tail[-1]] - time[tail[0]])
-    if not abs(drawn) <= current_limit:
-        raise WakeError(f"VDD current {1e6 * drawn:.4g} uA just before release is over {1e6 * current_limit:.4g} uA, "
+    if not abs(drawn) <= SLEEP_CURRENT:
+        raise WakeError(f"VDD current {1e6 * drawn:.4g} uA just before release is over {1e6 * SLEEP_CURRENT:.4g} uA, "
                         f"so the cell is not asleep while PD is high")
+
+
+def integral(time, values, start):
+    """Trapezoidal integral of values from start to the end of the run."""
+    first = next(index for index, now in enumerate(time) if now >= start)
+    points = list(zip(time[first:], values[first:]))
+    if first > 0 and time[first] > start:
+        step = (start - time[first - 1]) / (time[first] - time[first - 1])
+        points.insert(0, (start, values[first - 1] + step * (values[first] - values[first - 1])))
+    return sum((later - earlier) * (left + right) / 2 for (earlier, left), (later, right) in zip(points, points[1:]))
+
+
+def larger(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
 
 
 def run_folder(argv):
@@ -206,49 +237,79 @@ def read_figures(folder):
     for name in NEEDED:
         if not math.isfinite(values[name]):
             raise WakeError(f"{path}: {name} is {values[name]}")
+    for name in ("v_test", "gm_settled", "g5_tolerance"):
+        if not values[name] > 0:
+            raise WakeError(f"{path}: {name} = {values[name]} is not positive")
     return values
 
 
-def wake_time(folder, current_limit=SLEEP_CURRENT):
-    """Return {'gm': s, 'cm': s, 'wake': s}, the settling times after release."""
-    values = read_figures(folder)
-    v_test, r_test, release = values["v_test"], values["r_test"], values["t_release"]
-    vod_settled, vcm_settled = values["vod_settled"], values["vcm_settled"]
-    vectors = read_raw(folder / RAW)
-    time = vectors["time"]
-    if not time[0] < release < time[-1]:
-        raise WakeError(f"t_release = {release} s is outside the run, {time[0]} to {time[-1]} s")
-
-    # the sleep check goes first, because a PD of the wrong polarity also spoils the settled values
+def measure_start(values, vectors, start):
+    """Settling times after release (s), the charge drawn from the VCON pin (C) and its largest excursion (V)."""
+    time = vector(vectors, "time")
     vdd = vector(vectors, "v(vdd)")[0]
-    check_sleep(vectors, "i(vsupply)", vdd, release, current_limit=current_limit)
-    if not (v_test > 0 and r_test > 0):
-        raise WakeError(f"test signal {v_test} V through {r_test} ohm is not usable")
-    if not 0 < vod_settled < v_test:
-        raise WakeError(f"vod_settled = {vod_settled} V is not between 0 and v_test = {v_test} V")
+    pd = vector(vectors, "v(pd)")
+    rise, fall = release(time, pd, vdd)
+    if (pd[0] > vdd / 2) != (start == "cold"):
+        raise WakeError(f"the {start} start begins with PD {'high' if pd[0] > vdd / 2 else 'low'}")
+    printed = values[f"t_release_{start}"]
+    if not abs(fall - printed) <= EDGE:
+        raise WakeError(f"PD falls at {fall:.6g} s, but the deck prints t_release_{start} = {printed:.6g} s")
+    check_sleep(vectors, vdd, rise, fall)
 
+    def settling(name, signal, settled, band):
+        return settling_time(time, signal, settled - band, settled + band, fall, f"{name} of the {start} start")
+
+    shorted = vector(vectors, "i(vshort)")
     outp, outn = vector(vectors, "v(outp)"), vector(vectors, "v(outn)")
-    vod = [plus - minus for plus, minus in zip(outp, outn)]
+    gm = [2 * current / values["v_test"] for current in shorted]
     vcm = [(plus + minus) / 2 for plus, minus in zip(outp, outn)]
-    low, high = gm_band(apparent_gm(vod_settled, v_test, r_test), v_test, r_test)
-    times = {
-        "gm": settling_time(time, vod, low, high, release, "v_od"),
-        "cm": settling_time(time, vcm, vcm_settled - CM_TOLERANCE, vcm_settled + CM_TOLERANCE, release, "v_cm"),
+    vx = min(abs(values["xa_settled"]), abs(values["xb_settled"]))
+    found = {
+        "gm": settling("Gm", gm, values["gm_settled"], GM_TOLERANCE * values["gm_settled"]),
+        "cm": settling("the output common mode", vcm, values["vcm_settled"], CM_TOLERANCE),
+        "vx": max(settling(node, vector(vectors, f"v(xdut.{node})"), values[f"{node}_settled"],
+                           VX_TOLERANCE * abs(values[f"{node}_settled"])) for node in ("xa", "xb")),
+        "g3": settling("g3", vector(vectors, "v(xdut.g3)"), values["g3_settled"], VX_TOLERANCE * vx),
+        "io": settling("g5", vector(vectors, "v(xdut.g5)"), values["g5_settled"], values["g5_tolerance"]),
+        "vcpi": settling("vcpi", vector(vectors, "v(xdut.vcpi)"), values["vcpi_settled"], CASCODE_TOLERANCE),
+        "vcni": settling("vcni", vector(vectors, "v(xdut.vcni)"), values["vcni_settled"], CASCODE_TOLERANCE),
     }
-    times["wake"] = max(times.values())
-    return times
+    found["wake"] = max(found["gm"], found["cm"])
+
+    pin = vector(vectors, "v(conpin)")
+    found["q"] = integral(time, vector(vectors, "i(vpin)"), fall)
+    found["dv"] = larger([pin[index] - values["conpin_settled"] for index, now in enumerate(time) if now >= fall])
+    return found
 
 
-def main(argv=None, current_limit=SLEEP_CURRENT):
+def measure(folder):
+    """The wake-up figures of a run folder, in the units they are printed in (us, fC, mV)."""
+    folder = Path(folder)
+    values = read_figures(folder)
+    starts = {start: measure_start(values, read_raw(raw_path(folder, start)), start) for start in STARTS}
+
+    def later(term):
+        return 1e6 * max(found[term] for found in starts.values())
+
+    result = {"t_wake": later("wake"), "t_wake_gm": later("gm"), "t_wake_cm": later("cm")}
+    for start, found in starts.items():
+        result[f"t_wake_{start}"] = 1e6 * found["wake"]
+    for term in ("vx", "g3", "io", "vcpi", "vcni"):
+        result[f"t_settle_{term}"] = later(term)
+    result["q_vcon"] = 1e15 * larger([found["q"] for found in starts.values()])
+    result["dv_vcon"] = 1e3 * larger([found["dv"] for found in starts.values()])
+    return result
+
+
+def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        times = wake_time(run_folder(argv), current_limit)
+        result = measure(run_folder(argv))
     except WakeError as error:
         print(f"cuecell.wake: {error}", file=sys.stderr)
         return 1
-    print(f"t_wake_gm = {1e6 * times['gm']:.6f}")
-    print(f"t_wake_cm = {1e6 * times['cm']:.6f}")
-    print(f"t_wake = {1e6 * times['wake']:.6f}")
+    for name in ORDER:
+        print(f"{name} = {result[name]:.6f}")
     return 0
 
 

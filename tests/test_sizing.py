@@ -89,7 +89,7 @@ def test_gm_follows_schematic_at_tt(design, data, prediction, core, tmp_path):
         f"voutp outp 0 {vcm}",
         f"voutn outn 0 {vcm}",
         "vpd pd 0 0",
-        "xdut inp inn outp outn vcon vcp vcn ibias pd vdd 0 gm_core",
+        "xdut inp inn outp outn vcon cm vcp vcn ibias pd vdd 0 gm_core",
         ".control",
     ]
     for index, vcon in enumerate(points):
@@ -97,13 +97,15 @@ def test_gm_follows_schematic_at_tt(design, data, prediction, core, tmp_path):
         for sign, vid in (("plus", 0.005), ("minus", -0.005)):
             lines += [f"alter vdiff dc = {vid}", "op",
                       f"let op_{sign}{index} = voutp#branch", f"let on_{sign}{index} = voutn#branch",
-                      f"print op_{sign}{index} on_{sign}{index}"]
+                      f"let g3_{sign}{index} = v(xdut.g3)",
+                      f"print op_{sign}{index} on_{sign}{index} g3_{sign}{index}"]
     found = spice.run("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path / "gm")
 
     for index, vcon in enumerate(points):
         simulated = (found[f"op_plus{index}"] - found[f"on_plus{index}"]
                      - found[f"op_minus{index}"] + found[f"on_minus{index}"]) / 0.01
-        predicted = data["tt"].gm(vcon, design.k)
+        # sizing works from the voltage on M3's gates, which the buffer holds a few millivolts off VCON
+        predicted = data["tt"].gm(found[f"g3_plus{index}"], design.k)
         assert abs(predicted / simulated - 1) <= 0.10, f"VCON {vcon:.3f} V"
 
 

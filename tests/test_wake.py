@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,17 +16,13 @@ BENCHES = ROOT / "benches" / "core"
 REFERENCE = ROOT / "tests" / "cases" / "benches" / "gm_core_wake_reference.spice"
 PARAMS = {"vcm": 1.0, "vcp": 0.8, "vcn": 0.6, "ibias": 1e-6, "vcon_min": 0.6, "vcon_max": 1.2,
           "gm_target": 30, "t_sleep": 20e-6}
-EDGE = 10e-9
 
-# v_od = v_f (1 - d) with v_f = V_t / 2 gives Gm_app / Gm - 1 = 2d / (1 - d), which is 1 % at d = 1/201.
-# v_cm starts 50 mV off and enters its 10 mV band at a fifth of that.
-GM_DECAY = 1 / 201
-CM_DECAY = 1 / 5
-
-
-def tau(settle, decay):
-    """Time constant that enters the band settle after release; the PD edge adds half its length."""
-    return (settle - EDGE / 2) / math.log(1 / decay)
+# A state 1 - exp(-t / tau) enters its band when exp(-t / tau) = band / step, so tau = t / ln(step / band).
+# Gm: 1 % of itself. Common mode: 10 mV of the 50 mV kick. xa, xb: 1 % of V_X. g3: 0.3 mV (1 % of V_X = 30 mV)
+# of 0.6 V. g5: 0.7 % of its 0.1 V step (1 uA through 100 kOhm). vcpi: 1 mV of 1 V (1.8 V to 0.8 V). vcni: 1 mV
+# of 0.6 V.
+RATIO = {"gm": 100, "cm": 5, "xa": 100, "xb": 100, "g3": 2000, "g5": 1 / 0.007, "cp": 1000, "cn": 600}
+SETTLE = {"gm": 1.98, "cm": 1.2, "xa": 1.5, "xb": 1.3, "g3": 1.0, "g5": 0.7, "cp": 0.5, "cn": 0.6}
 
 
 def simulate(bench, folder, **reference):
@@ -34,9 +31,11 @@ def simulate(bench, folder, **reference):
     return run(deck, folder)
 
 
-def wake_run(folder, gm_settle, cm_settle, **reference):
-    return simulate("wakeup", folder, tau=tau(gm_settle, GM_DECAY), tau_cm=tau(cm_settle, CM_DECAY),
-                    cm_start=0.05, cm_offset=-0.004, **reference)
+def wake_run(folder, settle=None, **reference):
+    """Run the bench on the reference with cold-start settling times in us."""
+    settle = {**SETTLE, **(settle or {})}
+    taus = {f"tau_{name}": 1e-6 * time / math.log(RATIO[name]) for name, time in settle.items()}
+    return simulate("wakeup", folder, **taus, **reference)
 
 
 def measure(folder, capsys):
@@ -44,39 +43,85 @@ def measure(folder, capsys):
     return figures(capsys.readouterr().out)
 
 
+def fails(folder, message, capsys):
+    assert wake.main([str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "t_wake" not in captured.out
+    assert message in captured.err
+
+
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nominal") / "wakeup"
-    wake_run(folder, 1.98e-6, 1.2e-6)
-    return folder
+    printed = wake_run(folder, sleep_factor=0.8)
+    return folder, printed
 
 
 @pytest.fixture
 def copy(nominal, tmp_path):
-    return Path(shutil.copytree(nominal, tmp_path / "run"))
+    return Path(shutil.copytree(nominal[0], tmp_path / "run"))
 
 
-# wake-up time against the hand calculation
+# settled values against the hand calculation
 
-@pytest.mark.parametrize("gm_settle, cm_settle, inside", [
-    (1.98e-6, 1.2e-6, True),
-    (2.02e-6, 1.2e-6, False),
-    (1.2e-6, 1.95e-6, True),
-], ids=["gm_1.98", "gm_2.02", "cm_1.95"])
-def test_wake_time(gm_settle, cm_settle, inside, tmp_path, capsys):
-    printed = wake_run(tmp_path, gm_settle, cm_settle)
-    # the outputs are forced through 1 ohm, which leaves under 1 uV of the bench's load
-    assert printed["vod_settled"] == pytest.approx(0.04, abs=1e-6)
+def test_settled_values(nominal):
+    folder, printed = nominal
+    assert printed["vcon_target"] == pytest.approx(0.875, abs=1e-5)
+    assert printed["gm_settled"] == pytest.approx(30e-6, rel=1e-6)
+    # 30 uA/V at 40 mV drives 1.2 uA of differential current, half of it through vshort
+    shorted = wake.read_raw(folder / "wake_cold.raw")["i(vshort)"]
+    assert shorted[-1] == pytest.approx(0.6e-6, rel=1e-5)
+    # ref_cm_offset, forced through 1 ohm against the 80 nA of the bench's CMFB
     assert printed["vcm_settled"] == pytest.approx(0.996, abs=1e-6)
     assert printed["cm_error"] == pytest.approx(-4.0, abs=1e-3)
-    assert printed["t_release"] == pytest.approx(25e-6)
-    assert printed["vcon_target"] == pytest.approx(0.875, abs=1e-5)
+    # 0.7 % of 1 uA in 100 kOhm
+    assert printed["g5_tolerance"] == pytest.approx(0.7e-3, rel=1e-6)
+    assert printed["t_release_cold"] == pytest.approx(2e-6)
+    assert printed["t_release_sleep"] == pytest.approx(25e-6)
 
+
+# settling times, each start and term
+
+CASES = {
+    "cold_slower": (None, 0.8, {
+        "t_wake": 1.98, "t_wake_gm": 1.98, "t_wake_cm": 1.2, "t_wake_cold": 1.98, "t_wake_sleep": 1.584,
+        "t_settle_vx": 1.5, "t_settle_g3": 1.0, "t_settle_io": 0.7, "t_settle_vcpi": 0.5, "t_settle_vcni": 0.6}),
+    "sleep_slower": ({"gm": 1.616, "cm": 0.8, "xa": 0.9, "xb": 1.1, "g3": 1.3, "cp": 0.6, "cn": 0.5}, 1.25, {
+        "t_wake": 2.02, "t_wake_gm": 2.02, "t_wake_cm": 1.0, "t_wake_cold": 1.616, "t_wake_sleep": 2.02,
+        "t_settle_vx": 1.375, "t_settle_g3": 1.625, "t_settle_io": 0.875, "t_settle_vcpi": 0.75,
+        "t_settle_vcni": 0.625}),
+    "cm_slower": ({"gm": 1.0, "cm": 1.9}, 1, {
+        "t_wake": 1.9, "t_wake_gm": 1.0, "t_wake_cm": 1.9, "t_wake_cold": 1.9, "t_wake_sleep": 1.9}),
+}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_wake_time(case, nominal, tmp_path, capsys):
+    settle, factor, expected = CASES[case]
+    if case == "cold_slower":
+        folder = nominal[0]
+    else:
+        folder = tmp_path / "wakeup"
+        wake_run(folder, settle, sleep_factor=factor)
+    measured = measure(folder, capsys)
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, abs=0.003), name
+    assert (measured["t_wake"] <= 2.0) is (case != "sleep_slower")
+    assert measured["q_vcon"] == pytest.approx(0, abs=1e-3)
+
+
+def test_vcon_charge(tmp_path, capsys):
+    # 100 fF at 0 V meets the pin at 0.875 V and shares its charge with the 100 pF there
+    wake_run(tmp_path, cq=100e-15)
     measured = measure(tmp_path, capsys)
-    assert measured["t_wake_gm"] == pytest.approx(1e6 * gm_settle, rel=0.005)
-    assert measured["t_wake_cm"] == pytest.approx(1e6 * cm_settle, rel=0.005)
-    assert measured["t_wake"] == max(measured["t_wake_gm"], measured["t_wake_cm"])
-    assert (measured["t_wake"] <= 2.0) is inside
+    assert measured["q_vcon"] == pytest.approx(87.5, rel=0.01)
+    assert measured["dv_vcon"] == pytest.approx(-87.5 / 100.1, rel=0.02)
+
+
+def test_larger_keeps_the_sign():
+    assert wake.larger([87.5, -90.0]) == -90.0
+    assert wake.larger([-90.0, 87.5]) == -90.0
+    assert wake.larger([90.0, -87.5]) == 90.0
 
 
 def test_wake_as_post_script(copy):
@@ -85,32 +130,42 @@ def test_wake_as_post_script(copy):
     done = subprocess.run([sys.executable, "-m", "cuecell.wake"], cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(copy)))
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["t_wake"] == pytest.approx(1.98, rel=0.005)
+    assert figures(done.stdout)["t_wake"] == pytest.approx(1.98, abs=0.003)
 
 
 # sleeping state, each limit from both sides
 
+@pytest.fixture(scope="module")
+def high_vcpi(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("high_vcpi") / "wakeup"
+    wake_run(folder, cp_asleep=1.91)
+    return folder
+
+
 @pytest.mark.parametrize("reference, message", [
-    ({"inner_asleep": 1.89}, None),
-    ({"inner_asleep": 1.91}, "xdut.inner"),
-    ({"inner_asleep": -0.09}, None),
-    ({"inner_asleep": -0.11}, "xdut.inner"),
-    ({"inner_asleep": 2.0}, "xdut.inner"),
-    ({"idd_off": 0.99e-6}, None),
-    ({"idd_off": 1.01e-6}, "VDD current"),
-    ({"swap": 1}, "VDD current"),
-    ({"tau": 3e-6}, "v_od is not settled by the end"),
-], ids=["inner_1.89", "inner_1.91", "inner_-0.09", "inner_-0.11", "inner_2.0", "idd_0.99u", "idd_1.01u",
-        "swapped_pd", "never_settles"])
-def test_sleep_and_settling_limits(reference, message, tmp_path, capsys):
-    simulate("wakeup", tmp_path, **reference)
+    ({"cp_asleep": 1.89, "cn_asleep": -0.09, "idd_off": 0.99e-6, "hold_error": 0.009}, None),
+    ({"cn_asleep": -0.11}, "v(xdut.vcni) is -0.1100 V"),
+    ({"idd_off": 1.01e-6}, "VDD current 1.01 uA"),
+    ({"hold_error": 0.011}, "not held at VCM"),
+], ids=["inside", "vcni_-0.11", "idd_1.01u", "hold_11mV"])
+def test_sleep_limits(reference, message, tmp_path, capsys):
+    wake_run(tmp_path, **reference)
     if message is None:
         measure(tmp_path, capsys)
-        return
-    assert wake.main([str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert "t_wake" not in captured.out
-    assert message in captured.err
+    else:
+        fails(tmp_path, message, capsys)
+
+
+def test_sleep_rail(high_vcpi, capsys):
+    fails(high_vcpi, "v(xdut.vcpi) is 1.9100 V", capsys)
+
+
+def test_search_instance_is_not_checked(high_vcpi, tmp_path, capsys):
+    # the same run with the two vcpi lines swapped passes, because xfind never sleeps
+    folder = Path(shutil.copytree(high_vcpi, tmp_path / "run"))
+    for start in wake.STARTS:
+        swap(folder / f"wake_{start}.raw", "v(xdut.vcpi)", "v(xfind.vcpi)")
+    measure(folder, capsys)
 
 
 # inputs that must fail
@@ -121,41 +176,63 @@ def replace(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def swap(path, first, second):
+    text = path.read_text()
+    assert f"\t{first}\t" in text and f"\t{second}\t" in text
+    text = text.replace(f"\t{first}\t", "\tswapped\t").replace(f"\t{second}\t", f"\t{first}\t")
+    path.write_text(text.replace("\tswapped\t", f"\t{second}\t"))
+
+
+def reprint(path, name, value):
+    text, count = re.subn(rf"^{name} = .*$", f"{name} = {value}", path.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    path.write_text(text)
+
+
 @pytest.mark.parametrize("spoil, message", [
-    (lambda folder: (folder / "wake.raw").unlink(), "no raw file"),
-    (lambda folder: replace(folder / "wake.raw", "\n\t1.000000000000000e+00\n", "\n\t1.0000000000O0000e+00\n"),
+    (lambda folder: (folder / "wake_cold.raw").unlink(), "no raw file"),
+    (lambda folder: (folder / "wake_sleep.raw").write_text(""), "no variable list"),
+    (lambda folder: replace(folder / "wake_cold.raw", "\n\t1.000000000000000e+00\n", "\n\t1.0000000O0000000e+00\n"),
      "not a number"),
-    (lambda folder: replace(folder / "wake.raw", "\tv(outp)\t", "\tv(outq)\t"), "no vector v(outp)"),
-    (lambda folder: replace(folder / "wake.raw", "No. Points: ", "No. Points: 1"), "entries after"),
-    (lambda folder: replace(folder / "run.out", "t_release =", "t_released ="), "no figure t_release"),
-    (lambda folder: replace(folder / "run.out", "vod_settled = 4", "vod_settled = 8"), "not between 0 and v_test"),
-    (lambda folder: replace(folder / "run.out", "vod_settled = 4", "vod_settled = -4"), "not between 0 and v_test"),
-    (lambda folder: (folder / "run.log").write_text("vod_settled = 1\n"), "no figure vcm_settled"),
-], ids=["no_raw", "garbled_value", "missing_vector", "short_raw", "missing_figure", "vod_above_v_test",
-        "vod_negative", "run_log_first"])
+    (lambda folder: replace(folder / "wake_sleep.raw", "No. Points: ", "No. Points: 1"), "entries after"),
+    (lambda folder: replace(folder / "wake_cold.raw", "\tv(xdut.g5)\t", "\tv(xdut.g6)\t"), "no vector v(xdut.g5)"),
+    (lambda folder: replace(folder / "run.out", "gm_settled =", "gm_settle ="), "no figure gm_settled"),
+    (lambda folder: replace(folder / "run.out", "g5_tolerance = 7.0", "g5_tolerance = 7.O"),
+     "no figure g5_tolerance"),
+    (lambda folder: (folder / "run.log").write_text("gm_settled = 1\n"), "no figure vcm_settled"),
+    (lambda folder: swap(folder / "wake_cold.raw", "v(pd)", "v(pdsleep)"), "PD rises at 5e-06 s instead"),
+    (lambda folder: swap(folder / "wake_cold.raw", "v(pd)", "v(select)"), "PD does not fall"),
+    (lambda folder: reprint(folder / "run.out", "gm_settled", "-3e-05"), "is not positive"),
+    (lambda folder: swap(folder / "wake_sleep.raw", "v(pd)", "v(pdcold)"), "the sleep start begins with PD high"),
+    (lambda folder: reprint(folder / "run.out", "t_release_cold", "2.011e-06"), "t_release_cold = 2.011e-06"),
+], ids=["no_raw", "empty_raw", "garbled_value", "short_raw", "missing_vector", "missing_figure",
+        "garbled_figure", "run_log_first", "swapped_pd_edge", "pd_never_falls", "negative_gm", "sleep_start_asleep",
+        "release_11ns_late"])
 def test_bad_input_fails(spoil, message, copy, capsys):
     spoil(copy)
-    assert wake.main([str(copy)]) == 1
-    captured = capsys.readouterr()
-    assert "t_wake" not in captured.out
-    assert message in captured.err
+    fails(copy, message, capsys)
 
 
-@pytest.mark.parametrize("pd, current, message", [
-    ([0, 1.8, 1.8, 1.8, 1.8], [0, 0, 0, 0, 0], None),
-    ([0, 1.8, 1.8, 1.8, 1.8], [0, 0, -1.5e-6, 1.5e-6, -1.5e-6], None),
-    ([0, 1.8, 1.8, 1.8, 1.8], [0, 0, -1.01e-6, -1.01e-6, -1.01e-6], "VDD current"),
-    ([1.8, 1.8, 1.8, 1.8, 1.8], [0, 0, 0, 0, 0], "high from the start"),
-    ([0, 0, 0, 0, 0], [0, 0, 0, 0, 0], "not asserted"),
-    ([0, 0, 0, 1.8, 1.8], [0, 0, 0, 0, 0], "less than"),
-], ids=["asleep", "ringing_current", "current_1.01u", "pd_always_high", "pd_never_high", "short_sleep"])
-def test_sleep_window(pd, current, message):
-    vectors = {"time": [0, 1e-6, 2e-6, 2.5e-6, 3e-6], "v(pd)": pd, "i(vsupply)": current}
+def test_release_9ns_late_passes(copy, capsys):
+    reprint(copy / "run.out", "t_release_cold", "2.009e-06")
+    measure(copy, capsys)
+
+
+@pytest.mark.parametrize("current, rise, message", [
+    ([0, 0, -1.5e-6, 1.5e-6, -1.5e-6, 0], 0.5e-6, None),
+    ([0, 0, -1.01e-6, -1.01e-6, -1.01e-6, 0], 0.5e-6, "VDD current"),
+    ([0, 0, 0, 0, 0, 0], 2.5e-6, "less than"),
+], ids=["ringing_current", "current_1.01u", "short_sleep"])
+def test_sleep_window(current, rise, message):
+    # asleep from rise + 1 us to a full edge before PD falls at 3.05 us
+    held = [1.0] * 6
+    vectors = {"time": [0, 1e-6, 2e-6, 2.5e-6, 3e-6, 3.1e-6], "i(vsupply)": current, "v(cm)": held,
+               "v(outp)": held, "v(outn)": held}
     if message is None:
-        wake.check_sleep(vectors, "i(vsupply)", 1.8, 3e-6)
+        wake.check_sleep(vectors, 1.8, rise, 3.05e-6)
         return
     with pytest.raises(wake.WakeError, match=message):
-        wake.check_sleep(vectors, "i(vsupply)", 1.8, 3e-6)
+        wake.check_sleep(vectors, 1.8, rise, 3.05e-6)
 
 
 @pytest.mark.parametrize("change", [{"ref_g0": 30e-6}, {"t_sleep": None}], ids=["unreached_target", "no_t_sleep"])
@@ -181,12 +258,6 @@ def test_settling_takes_the_last_entry():
     assert wake.settling_time(time, values, 0.9, 1.1, 4) == 0
     with pytest.raises(wake.WakeError, match="not settled"):
         wake.settling_time(time[:4], values[:4], 0.9, 1.1, 0)
-
-
-def test_gm_band_edges():
-    low, high = wake.gm_band(30e-6, 0.08, 1e6 / 30)
-    assert wake.apparent_gm(low, 0.08, 1e6 / 30) == pytest.approx(30.3e-6)
-    assert wake.apparent_gm(high, 0.08, 1e6 / 30) == pytest.approx(29.7e-6)
 
 
 # power-down current

@@ -18,7 +18,7 @@ einn inn cm vid 0 -0.5
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 
-xdut inp inn outp outn vcon vcp vcn ibias pd vdd 0 gm_core
+xdut inp inn outp outn vcon cm vcp vcn ibias pd vdd 0 gm_core
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ voutn outn 0 {vcm}
 vprobe yga ya dc 0 ac 0
 iprobe 0 ya dc 0 ac 0
 
-xdut inp inn outp outn vcon vcp vcn ibias pd vdd 0 ya yga gm_core
+xdut inp inn outp outn vcon cm vcp vcn ibias pd vdd 0 ya yga gm_core
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ vcm cm 0 {vcm}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 
-xdut cm cm outp outn vcon vcp vcn ibias pd vdd 0 gm_core
+xdut cm cm outp outn vcon cm vcp vcn ibias pd vdd 0 gm_core
 
 .control
 set num_threads=1

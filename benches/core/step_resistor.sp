@@ -16,10 +16,10 @@ einp inp cm vid 0 0.5
 einn inn cm vid 0 -0.5
 voutp hold_p 0 {vcm}
 voutn hold_n 0 {vcm}
-xsearch inp inn hold_p hold_n vcon vcp vcn ibias_search pd vdd 0 gm_core
+xsearch inp inn hold_p hold_n vcon cm vcp vcn ibias_search pd vdd 0 gm_core
 
 * cell as a resistor, OUTP to INN and OUTN to INP
-xdut outn outp outp outn vcon vcp vcn ibias pd vdd 0 gm_core
+xdut outn outp outp outn vcon cm vcp vcn ibias pd vdd 0 gm_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -3,7 +3,7 @@
 * the defaults below are overridden by .param lines that come later in the deck
 .param ref_g0=80u ref_v0=0.5 ref_c3=0 ref_vos=0 ref_idd0=20u ref_idd1=100u
 
-.subckt gm_core inp inn outp outn vcon vcp vcn ibias pd vdd vss
+.subckt gm_core inp inn outp outn vcon vcm vcp vcn ibias pd vdd vss
 bgm gm vss v = {ref_g0} * max(v(vcon) - {ref_v0}, 0)
 bvid vid vss v = v(inp) - v(inn)
 

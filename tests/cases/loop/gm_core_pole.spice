@@ -2,7 +2,7 @@
 * ref_tau = 0 gives an ideal cell, and ref_feed couples each input to the output of its own sign
 .param ref_g0=80u ref_v0=0.5 ref_tau=0 ref_feed=0
 
-.subckt gm_core inp inn outp outn vcon vcp vcn ibias pd vdd vss
+.subckt gm_core inp inn outp outn vcon vcm vcp vcn ibias pd vdd vss
 bgm gm vss v = {ref_g0} * max(v(vcon) - {ref_v0}, 0)
 
 * differential output current in uA, as a voltage, before and after the pole

@@ -5,7 +5,7 @@
 .param ref_g0=80u ref_v0=0.5
 .param ref_g1=10u ref_r1=1meg ref_c1=10p ref_g2=10u ref_r2=1meg ref_c2=40f ref_cl=40f ref_rl=1e18
 
-.subckt gm_core inp inn outp outn vcon vcp vcn ibias pd vdd vss ya yga
+.subckt gm_core inp inn outp outn vcon vcm vcp vcn ibias pd vdd vss ya yga
 bgm gm vss v = {ref_g0} * max(v(vcon) - {ref_v0}, 0)
 bidiff idiff vss v = v(gm) * (v(inp) - v(inn))
 bop vss outp i = v(idiff) / 2
