@@ -51,16 +51,15 @@ Findings
        about 1 V on I1 - Io of about 1 µA into picofarads of mirror gates.
        The slowest corner is ff -40 °C.
      - A (wakeup)
-     - Y is not discharged to a rail while asleep. The current is cut at the
-       mirror sources with one switch per unit, or Y is precharged at wake.
-       The wake budget carries C_Y ΔV_Y / (I1 - Io), and the design states
-       the longest sleep for which its wake-up figure holds.
+     - The first wake-up design held Y near its operating voltage while
+       asleep and stated 100 µs as the longest sleep for which its wake-up
+       held. That is no longer how the design works. The second design
+       relies on no held charge and pulls Y to VDD while asleep, a static
+       state, so no longest sleep is stated (see finding 15 and I6.2).
      - ``benches/core/wakeup.sp`` with ``cuecell.wake`` in ``make study``,
-       at every corner and Gm target after the stated longest sleep of 100 µs.
-       Y is held asleep, and the C_Y ΔV_Y / (I1 - Io) term is 0.10 µs at tt and
-       10 µA/V. The wake-up itself is 1.29 to 4.79 µs and fails the 2 µs row at
-       six of nine points, because the regulation loop settles slowly at the
-       bottom of the range. Four attempts are recorded and the row stays open.
+       at every corner and Gm target, from the PD = 1 operating point and
+       after 100 µs asleep. The wake-up row is still unmet and stays open
+       under finding 12 (see *Half-circuit study*, Wake-up).
    * - 3
      - Uncompensated regulation loop
      - tt, Gm = 10 µA/V. With 100 µm² mirror units the Gm bandwidth is 140
@@ -174,9 +173,12 @@ Findings
        conductance during PD drives them to the junction clamps, about
        VDD + 0.5 V and -0.5 V.
      - B (the sleeping state would be an overload, not a state of use)
-     - The test signal comes from a bench voltage source through large bench
-       resistors (about 40 mV differential), and every node stays within the
-       rails while the cell sleeps.
+     - The first testbench drove the joined inputs and outputs from a bench
+       voltage source through large bench resistors. The second design holds
+       its own outputs at VCM while asleep (finding 14), and the testbench
+       applies the 40 mV differential signal at the inputs from bench
+       sources, with the outputs joined by a 0 V source. Every node then
+       stays within the rails while the cell sleeps.
      - ``cuecell.wake`` fails a wake-up run in which any node leaves the
        rails by more than 0.1 V while asleep (cases in ``tests/test_wake.py``).
        The core's wake-up runs pass it. Attempt 3 on wake-up was caught by it,
@@ -194,6 +196,164 @@ Found sound
 * THD at Gm = 10 µA/V with the regulation loop in place, -56 to -57 dB at tt
   and ss 85 °C.
 * Mismatch scaling with ``m`` units.
+
+Second review: wake-up and common mode
+--------------------------------------
+
+The first wake-up design of the core left the wake-up row unmet. A second
+reading of the plan raised the four cases of issue 6 (below), and the plan was
+revised for the state of a sleeping cell inside a filter, the drive of the VCON
+pin and the spread of the common mode over mismatch. The second review then
+read the revised plan and the half-circuit study by hand. It ran no simulation,
+so its failing cases are worked from the study's figures. Two scratch
+experiments on the study's benches, a split M2 and a current sink at X, were
+not kept. They showed that a testbench with the cell connected as a resistor
+into 1 pF measures the ringing of that connection along with Gm, and that the
+power-down switch between M2 and X kicked X at wake. The findings continue the
+numbering of the first review, and the second wake-up design of the core
+answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 10 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Wake-up budget does not close at the measured loop speed
+     - Gm = 10 µA/V, ff -40 °C. From a full disturbance the loop needs 4.6
+       time constants, 2.8 µs at the measured 260 kHz and still 1.6 µs at
+       450 kHz. With 0.4 µs for the bias start no reserve is left.
+     - A (wakeup, offset)
+     - The loop step is budgeted as τ ln(ΔV_X0 / 0.01 V_X) from a stated
+       starting disturbance. M2's drain now sits on X and its power-down
+       switch is gone, so no node beside X is charged to a rail while asleep
+       and the kick of X to about 0.2 V at wake is removed. The loop is no
+       faster at the bottom of the range. A follower between the loop node
+       and the mirror gates was tried and not kept (attempts 5 to 7 in
+       *Half-circuit study*, Wake-up).
+     - The settling times of V_X, the Io line, the M3 gate line, the
+       cascode lines and the output common mode, printed by ``cuecell.wake``
+       beside t_wake (see *Half-circuit figures*). Open, see below.
+   * - 13
+     - Charge exchanged with VCON at every wake
+     - tt, Gm = 10 µA/V, M3's gate line left on VCON. Part of the change in
+       M3's weak-inversion channel charge between sleep and wake passes
+       through the gate, 0.1 to 0.5 pC for both sides. VCON moves by 1 to
+       5 mV on 100 pF, and Gm is 2.5 to 14 % off for 9 to 26 µs.
+     - A (wakeup)
+     - The M3 gate line G3 is driven by a unity-gain OTA buffer inside the
+       cell (pfet_01v8_lvt input pair MBA/MBB, nMOS mirror load MBLA/MBLB,
+       tail MBT from the G5 line with switch MBS), which is off while asleep.
+       The VCON pin sees only the gate of MBA (two 4 × 1 µm units). The
+       buffer's offset is common to both sides, and the VCON search for the
+       Gm target absorbs it.
+     - The wakeup testbench drives VCON through 100 kΩ with 100 pF at the
+       pin, and ``cuecell.wake`` prints the charge drawn from the pin over
+       the wake as q_vcon (see *Half-circuit figures*).
+   * - 14
+     - Inputs and outputs of a sleeping cell float
+     - Cell A drives cell B after a long sleep. B's inputs start at VSS, its
+       M1 stays off for about 0.18 µs while M2 pushes X up, and B reaches
+       1 % of Gm near 2.5 µs. A testbench with the inputs at VCM passes the
+       same cell.
+     - A (wakeup)
+     - OUTP and OUTN are held at VCM while asleep, each by a transmission
+       gate to the VCM pin (MHPA/MHNA, MHPB/MHNB), so the VCM pin must stay
+       driven during sleep. In a filter the inputs of a cell are the outputs
+       of other cells, and they sit at VCM too when the whole filter sleeps.
+     - The wakeup testbench in its short-circuit form, with the inputs from
+       bench sources. ``cuecell.wake`` fails a run in which either output is
+       more than 10 mV from VCM while asleep.
+   * - 15
+     - Bias lines without a sleeping state
+     - tt. The Io gate line carries about 400 µm² of M5 gate (2.2 pF). If it
+       rises by its overdrive of 0.34 V while asleep, it needs at least
+       1.2 µs to return within 0.9 %, against 0.4 µs in the budget.
+     - A (wakeup)
+     - Every line has a static sleeping state. Y is pulled to VDD (MYUA,
+       MYUB), which cuts M2, M4 and M9 at their gates, and X falls to VSS
+       through M1. G5 and the IBIAS node are pulled to VSS, and the Io
+       sources are cut in their drains (MS5A, MS5B, MS5R) so that their
+       sources stay on VDD and G5 takes no kick at wake. G3 is pulled to
+       VSS, VCPI to VDD and VCNI to VSS. M10 stays diode-connected, so NA
+       and NB rest where its subthreshold current balances the leakage into
+       them. G5 is driven from IBIAS by the nfet follower MF5 with sink
+       MF5S, and MCR on IBIAS compensates that local loop. G5 then settles
+       faster than on the plain diode (C/gm about 0.27 µs).
+     - The settling time of the Io line (t_settle_io) and of every other
+       bias line, printed by ``cuecell.wake`` (see *Half-circuit figures*).
+       Nothing is boosted at wake, so the limit of 0.7 % of Io on a boost's
+       release step is met by construction.
+   * - 16
+     - Sense devices alone cannot close cm_error_spread
+     - tt, Gm = 50 µA/V. The output-current term (45 nA on 10 µA/V, 4.5 mV
+       sigma) does not depend on the sense devices, so 3 sigma is at least
+       13.5 mV whatever their size.
+     - A (cm_error_spread)
+     - The plan budgets the CMFB transconductance together with the sense
+       device sizes, at least about 17 µA/V with 40 µm² sense devices at
+       Gm = 50 µA/V. The CMFB comes with the whole-cell schematic and is not
+       built yet.
+     - ``gm_cell:spec:cm_error_spread`` in ``signoff/pending``. The locked
+       limits hold the row (mean minus and plus 3 sigma of 40 mismatch
+       samples within ±10 mV at each target).
+
+The wake-up row is still unmet at Gm = 10 µA/V at every corner, and it is
+close to its limit at 30 and 50 µA/V (see *Half-circuit study*, Wake-up). It
+stays in ``signoff/pending`` as ``gm_cell:spec:wakeup`` with its best figure.
+Two causes remain. At the bottom of the range the loop's unity gain is about
+250 to 290 kHz, so 4.6 time constants from a full disturbance take about
+2.6 µs. The M3 gate line also slews at wake, because its 1600 µm² of M3 gate
+fills as the line rises while X is at VSS. The follower of attempt 6 raised
+the loop's unity gain at the bottom to about 480 kHz but left the top of the
+range with negative phase margin. Compensated for 45° at the top (attempt 7),
+it brought the bottom down to about 175 kHz.
+
+Issue 6
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 45 15
+
+   * - No.
+     - Case
+     - Outcome
+     - Status
+   * - I6.1
+     - The wakeup testbench held the sleeping outputs at VCM through bench
+       resistors, which nothing does in the filter. There the outputs and
+       inputs float and leak towards a rail, M1 stays off until the CMFB
+       lifts its gate, and the budget had no term for it.
+     - The cell now holds its own outputs at VCM while asleep, and with
+       them the inputs of the cells they drive. The testbench checks the
+       hold (finding 14).
+     - Fixed
+   * - I6.2
+     - The design chose the longest sleep for which its wake-up held. Y
+       floated, and over a 1 s sleep 1 pA on 2 pF moves it by 0.5 V.
+     - No node relies on held charge and every sleeping state is static
+       (finding 15). The testbench starts from the PD = 1 operating point,
+       which stands for a sleep of any length, as well as after 100 µs
+       asleep.
+     - Fixed
+   * - I6.3
+     - Pulling M3's gate line from VCON draws about 0.7 pC a wake, and the
+       pin was ideal in the testbench.
+     - The in-cell buffer drives the line, and the testbench gives the pin
+       its impedance and prints q_vcon (finding 13).
+     - Fixed
+   * - I6.4
+     - The common-mode error is checked only without mismatch and has no
+       mismatch budget.
+     - The cm_error_spread row is in the locked limits, and the CMFB budget
+       is finding 16.
+     - Not built yet
 
 Not yet run
 -----------

@@ -3,13 +3,14 @@ Half-circuit study
 
 The core of ``gm_cell`` (``design/gm_cell/gm_core.sch``) holds both halves of the
 active-cascode triode transconductor, the output mirrors with their cascodes and
-the Io sources. Bias currents and cascode gate voltages come from testbench
-sources. This page gives the design of the core at the three signed-off
-corners: its sizes and static figures, its power-down, its regulation loop and
-its wake-up.
+the Io sources, the buffer that drives the gate line of M3 from VCON, and
+the switches that set every node's sleeping state. The bias current and the
+cascode gate voltages come from testbench sources. This page gives the design
+of the core at the three signed-off corners: its sizes and static figures, its
+power-down, its regulation loop and its wake-up.
 
 Each side has a triode device M1 with its gate on the input, a regulation device
-M3 with its gate on VCON and its source on X, an Io source M5 that pulls Y up,
+M3 with its gate on the buffered copy of VCON (G3) and its source on X, an Io source M5 that pulls Y up,
 and M2, which supplies M1 from VDD with its gate on Y. M4 (cascoded by M6)
 copies M2 into its own output. M9 (cascoded by M7) feeds the nMOS mirror
 M10 and M11, whose output (cascoded by M12) sinks from the other output.
@@ -82,25 +83,67 @@ holds the operating values.
      - 2 / 0.5
      - 1
      -
-     - Io switches (MS5R always on)
-   * - MD2A, MD2B
+     - Io switches in the drains of M5A, M5B and M5R
+   * - MF5
      - nfet_01v8
-     - 2 / 0.5
-     - 2
-     -
-     - power-down switch in the drain of M2
-   * - MD10A, MD10B
-     - nfet_01v8
-     - 2 / 0.5
-     - 2
-     -
-     - power-down switch in the diode connection of M10
-   * - MSGP, MSGN
-     - nfet_01v8
-     - 2 / 0.15, 1 / 0.15
+     - 4 / 1
      - 1
      -
-     - M3 gate line from VCON, pulled low in power-down
+     - follower from IBIAS to the Io gate line G5
+   * - MF5S
+     - nfet_01v8
+     - 0.5 / 20
+     - 1
+     -
+     - sink of MF5, gate on PDB
+   * - MCR
+     - nfet_01v8
+     - 10 / 6
+     - 2
+     - 120
+     - MOS capacitor on IBIAS, compensation of the Io reference
+   * - MG5D, MIBD
+     - nfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - G5 and IBIAS pulled to VSS in power-down
+   * - MBA, MBB
+     - pfet_01v8_lvt
+     - 4 / 1
+     - 2
+     - 8
+     - input pair of the M3 gate buffer (MBB diode-connected on G3)
+   * - MBLA, MBLB
+     - nfet_01v8
+     - 2 / 2
+     - 1
+     - 4
+     - mirror load of the M3 gate buffer
+   * - MBT, MBS
+     - pfet_01v8
+     - 0.66 / 4, 2 / 0.5
+     - 4, 1
+     -
+     - tail of the M3 gate buffer on G5, and its switch
+   * - MG3D
+     - nfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - M3 gate line G3 pulled to VSS in power-down
+   * - MYUA, MYUB
+     - pfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - Y pulled to VDD in power-down
+   * - MHPA, MHNA, MHPB, MHNB
+     - pfet_01v8, nfet_01v8
+     - 1 / 0.15
+     - 1
+     -
+     - transmission gates holding OUTP and OUTN at VCM in power-down
    * - MCPP, MCPU
      - nfet_01v8, pfet_01v8
      - 1 / 0.15
@@ -180,7 +223,8 @@ fit:
   VCP = 0.56 V puts PA at 1.31 to 1.36 V.
 
 At VCON_MAX the operating points of the schematic (``@m...[vds]`` and
-``[vdsat]``) give these margins of \|V_DS\| over V_DSAT:
+``[vdsat]``) give these margins of \|V_DS\| over V_DSAT, taken on the kept
+design of attempt 8 on wake-up:
 
 .. list-table::
    :header-rows: 1
@@ -191,26 +235,32 @@ At VCON_MAX the operating points of the schematic (``@m...[vds]`` and
      - M11, M12
      - M5
      - M3
+     - MBT
    * - tt
-     - 78, 82 mV
-     - 125, 262 mV
+     - 79, 84 mV
+     - 125, 263 mV
      - 277, 329 mV
-     - 664 mV
-     - 568 mV
+     - 330 mV
+     - 571 mV
+     - 48 mV
    * - ss 85 °C
-     - 84, 90 mV
-     - 102, 251 mV
-     - 264, 300 mV
-     - 611 mV
-     - 554 mV
+     - 86, 91 mV
+     - 102, 252 mV
+     - 265, 300 mV
+     - 360 mV
+     - 557 mV
+     - 39 mV
    * - ff -40 °C
-     - 67, 71 mV
+     - 68, 71 mV
      - 165, 290 mV
-     - 291, 370 mV
-     - 734 mV
-     - 584 mV
+     - 292, 370 mV
+     - 295 mV
+     - 586 mV
+     - 52 mV
 
 M4 and M9 have the least room, which is why the mirror overdrive cannot grow.
+The tail of the M3 gate buffer (MBT) also runs close to the edge at VCON_MAX,
+because its input pair sits on VCON.
 
 Attempts
 --------
@@ -253,10 +303,9 @@ corner for THD and the sample sigma of 40 mismatch runs at tt.
 Figures of the chosen design
 ----------------------------
 
-The run of ``make study`` on the chosen design, with its power-down devices,
-gave the figures below. The
-full tables, with the sizing prediction beside each simulated figure, are on
-the generated page *Half-circuit figures*.
+The run of ``make study`` on the kept design (attempt 8 on wake-up) gave the
+figures below. The full tables, with the sizing prediction beside each
+simulated figure, are on the generated page *Half-circuit figures*.
 
 .. list-table::
    :header-rows: 1
@@ -268,37 +317,46 @@ the generated page *Half-circuit figures*.
      - ff -40 °C
    * - gm_low (µA/V)
      - ≤ 10
-     - 0.00
-     - 6.41
+     - 0.01
+     - 7.18
      - 0.00
    * - gm_high (µA/V)
      - ≥ 50
-     - 64.0
-     - 52.0
-     - 85.0
+     - 63.6
+     - 51.6
+     - 84.5
    * - supply current at VCON_MAX (µA)
      - ≤ 100
-     - 66.3
-     - 57.2
-     - 80.6
+     - 72.0
+     - 62.0
+     - 87.5
    * - THD at 10 / 30 / 50 µA/V (dB)
      - ≤ -40
-     - -47.5 / -68.4 / -61.2
-     - -49.6 / -73.9 / -57.1
-     - -43.0 / -64.4 / -62.8
+     - -46.3 / -58.0 / -55.6
+     - -47.9 / -59.5 / -53.3
+     - -42.2 / -56.0 / -56.0
    * - offset sigma at 10 / 30 / 50 µA/V, 40 samples (mV)
      - ≤ 5
-     - 4.56 / 2.65 / 2.03
+     - 4.34 / 2.66 / 2.05
      -
      -
+   * - wake-up at 10 / 30 / 50 µA/V (µs)
+     - ≤ 2
+     - 4.39 / 2.07 / 1.91
+     - 4.01 / 2.05 / 1.97
+     - 5.22 / 2.15 / 1.64
 
-The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40 samples
-estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample gives
-4.56 mV, so that aim is not reached. The THD stretch row (≤ -50 dB) is not met
-at Gm = 10 µA/V at any corner, with -43.0 dB at ff -40 °C as the worst figure.
-At Gm = 10 µA/V the fundamental of the output current at 200 kHz is 83 to 88 %
-of its DC value, so the Gm bandwidth there is near 340 kHz and the loop no
-longer holds V_X well. At 30 and 50 µA/V it is 97 % or more.
+The supply current includes the M3 gate buffer and the Io follower, about 7 µA
+at ff -40 °C, and leaves about 12 µA for the CMFB and the bias core of
+``gm_cell``. The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40
+samples estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample
+gives 4.34 mV, so that aim is not reached. Nothing added for power-down and
+wake-up changes the offset budget: the buffer's offset and the Io follower act
+on both sides alike, and the VCON search for the Gm target absorbs them. The
+THD stretch row (≤ -50 dB) is not met at Gm = 10 µA/V at any corner, with
+-42.2 dB at ff -40 °C as the worst figure, because the Gm bandwidth there is
+near 300 to 370 kHz and the loop no longer holds V_X well at 200 kHz. The
+wake-up row is met only at 50 µA/V (see Wake-up).
 
 Sizing model
 ------------
@@ -371,59 +429,63 @@ Kit facts found on the way
 Power-down
 ----------
 
-PD is active high. An inverter inside the core makes PDB. Power-down cuts every
-path from VDD to VSS, and it keeps node Y and the gate line NA of the nMOS
-mirror at their operating voltages, so they need not be recharged at wake.
-Most of the capacitance on Y is the gate-to-channel capacitance of M2, M4 and
-M9, so those devices keep their sources on VDD, and their current is cut at
-the drain side. Cutting them at their sources was tried first. The source
-nodes then collapsed and pulled Y from 0.81 V to about 0.2 V within 40 ns,
-which would have cost about 1.3 µs of wake-up.
+PD is active high, and an inverter inside the core makes PDB. While asleep no
+node of the core depends on held charge: every node is either driven to a rail
+or to VCM through a switch, or rests where a diode-connected device balances
+the leakage into it. The wake-up figures therefore hold after a sleep of any
+length, and the core states no longest sleep.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branch
+   * - Branch or line
      - Devices in power-down
-     - State of the branch
-   * - Io sources M5A, M5B
-     - MS5A, MS5B open
-     - cut at the source
-   * - Io reference M5R
-     - MS5R always on (it matches MS5 so that Io stays at 1 : 1)
-     - the bias current is off (a testbench source now, the bias core in
-       ``gm_cell``)
-   * - regulation devices M3A, M3B
-     - MSGP open, MSGN pulls the gate line G3 to VSS
-     - M3 off
-   * - M2A, M2B
-     - MD2A, MD2B open between M2 and X
-     - no current. The channel of M2 stays on VDD, so Y keeps its charge.
-   * - output mirrors M4, M9 with cascodes M6, M7
-     - MCPP open, MCPU pulls the cascode gate line VCPI to VDD
-     - M6 and M7 off
-   * - nMOS mirror M10, M11 with cascode M12
-     - MD10A, MD10B open the diode connection of M10. MCNP open, MCND pulls
-       VCNI to VSS.
-     - M12 off, NA floats
-   * - triode devices M1A, M1B
+     - Sleeping state
+   * - outputs OUTP, OUTN
+     - MHPA, MHNA, MHPB, MHNB closed
+     - held at VCM, so the VCM pin must stay driven during sleep
+   * - M2, M4, M9 and node Y
+     - MYUA, MYUB pull Y to VDD
+     - no current. M2's drain is on X with no switch between them.
+   * - X
      - none
-     - X falls to VSS through M1
+     - falls to VSS through M1, whose gate sits at VCM
+   * - Io sources M5A, M5B, M5R and the Io line G5
+     - MS5A, MS5B, MS5R open in the drains, MG5D pulls G5 to VSS, MIBD pulls
+       IBIAS to VSS, MF5S off
+     - sources stay on VDD and the drains are cut, so G5 takes no kick when
+       the switches close
+   * - M3 gate line G3 and its buffer
+     - MBS opens the buffer's tail, MG3D pulls G3 to VSS
+     - M3 off, buffer off. The VCON pin sees only the gate of MBA.
+   * - cascodes M6, M7 and the line VCPI
+     - MCPP open, MCPU pulls VCPI to VDD
+     - M6 and M7 off
+   * - cascode M12 and the line VCNI
+     - MCNP open, MCND pulls VCNI to VSS
+     - M12 off
+   * - nMOS mirror line NA, NB
+     - none, M10 stays diode-connected
+     - rests where the subthreshold current of M10 meets the leakage of M7
    * - inverter MINVP, MINVN
      - none
      - static CMOS
 
-The supply current with PD asserted at VCON_MAX is 0.4 nA at tt, 1.8 nA at
-ss 85 °C and 0.1 nA at ff -40 °C (``benches/core/pd.sp``), against the
-0.1 µA limit.
+The supply current with PD asserted at VCON_MAX is 0.6 nA at tt, 2.7 nA at
+ss 85 °C and 0.1 nA at ff -40 °C (``benches/core/pd.sp``), against the 0.1 µA
+limit.
 
-While asleep, Y first rises by 65 to 75 mV as the channels of M2, M4 and M9
-fill in, and NA falls by about 110 mV. Scratch transient runs of the core with
-the study's biases then gave, at ss 85 °C, a further drift of 13 mV on Y and
-26 mV on NA over 100 µs. Over 1 ms NA rose to 0.98 V, and over 10 ms to 1.80 V,
-because the off-leakage of M7 charges it. The design states 100 µs as the
-longest sleep for which its wake-up figures hold, and the wakeup testbench
-sleeps 100 µs (``t_sleep`` in ``design/gm_cell/params.spice``).
+Holding the outputs at VCM is what makes the short-circuit testbench valid.
+In a filter every input of a cell is an output of another cell, so when the
+filter sleeps every input rests at VCM as well, and M1 restarts at its
+operating gate voltage.
+
+The switch that used to cut M2 from X charged its drain node to VDD while
+asleep and kicked X to about 0.2 V at wake. M2 is now cut at its gate by Y,
+and no node next to X is charged to a rail. With the Io sources cut at their
+sources, as in the first design, their source nodes sagged while asleep and
+jumped back to VDD at wake, which kicked G5 up by 0.4 to 0.6 V through the
+gate-source capacitance of M5. The switches are therefore in the drains.
 
 Regulation loop
 ---------------
@@ -435,7 +497,8 @@ makes a copy of the core netlist with those gates on their own net, and
 ratio is (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone would be wrong
 on this loop, because Y is driven by current sources and its capacitance sits
 on the load side. No compensation is added, since the phase margin is at least
-57° everywhere.
+55° everywhere. The figures below come from the ``make study`` run of the
+kept design (attempt 8 on wake-up).
 
 .. list-table::
    :header-rows: 1
@@ -450,107 +513,223 @@ on the load side. No compensation is added, since the phase margin is at least
      - Step as a resistor into 1 pF: settling (µs) / overshoot (%)
    * - 10
      - tt / ss 85 °C / ff -40 °C
-     - 282 / 300 / 260
-     - 83.7 / 81.7 / 85.9
-     - 336 / 371 / 302
+     - 272 / 287 / 253
+     - 79.3 / 77.0 / 82.1
+     - 335 / 369 / 301
      - 0 / 0 / 0
-     - 2.33 / 0, 2.13 / 0, 2.56 / 0
-     - 1.55 / 70, 1.83 / 71, 1.61 / 70
+     - 2.34 / 0, 2.14 / 0, 2.56 / 0
+     - 1.55 / 70, 1.49 / 71, 1.62 / 70
    * - 30
      - tt / ss 85 °C / ff -40 °C
-     - 670 / 713 / 606
-     - 73.4 / 69.4 / 77.6
-     - 1024 / 1254 / 818
+     - 604 / 631 / 561
+     - 67.2 / 64.0 / 71.0
+     - 1024 / 1253 / 818
      - 0 / 0 / 0
-     - 0.82 / 0, 0.66 / 0, 0.99 / 0
-     - 1.08 / 88, 1.37 / 90, 0.85 / 85
+     - 0.82 / 0, 0.67 / 0, 0.99 / 0
+     - 1.08 / 87, 1.37 / 90, 0.85 / 85
    * - 50
      - tt / ss 85 °C / ff -40 °C
-     - 1024 / 1104 / 915
-     - 64.2 / 57.1 / 71.2
-     - 2159 / 2600 / 1527
-     - 0 / 0.29 / 0
-     - 0.35 / 0.7, 0.54 / 6.9, 0.56 / 0
-     - 1.38 / 98, 2.69 / 102, 0.79 / 95
+     - 873 / 932 / 803
+     - 60.1 / 55.7 / 64.7
+     - 2164 / 2613 / 1527
+     - 0 / 0.27 / 0
+     - 0.35 / 0.7, 0.53 / 6.8, 0.56 / 0
+     - 1.38 / 98, 2.68 / 102, 0.78 / 95
 
 The Gm bandwidth follows the loop, which is slowest at the bottom of the range
 where gm2 is smallest. Gm itself shows no peaking above 0.3 dB. The cell
 connected as a resistor into 1 pF per output rings with 70 to 102 % overshoot,
 because the Gm bandwidth (0.3 to 2.6 MHz) lies below the crossover of that
 outer loop near Gm / (2π C), 1.6 to 8 MHz. At ss 85 °C and Gm = 50 µA/V the
-ringing lasts 2.69 µs, longer than the wake-up budget.
+ringing lasts 2.68 µs. That is a figure of the cell's frequency response (the
+excess_phase row), not of its wake-up.
 
 Wake-up
 -------
 
-``benches/core/wakeup.sp`` connects the core as a resistor with 1 pF to
-ground on each output, drives it from ±40 mV through bench resistors of 1/Gm,
-and adds an ideal common-mode feedback of 100 µA/V that stands in for the
-CMFB of ``gm_cell``. The core is awake for 5 µs, asleep for 100 µs, and awake
-again. ``cuecell.wake`` takes the settled values from a PD = 0 operating point
-of the same deck and reports the time after PD falls at which Gm stays within
-1 % and the output common mode within 10 mV. It also checks that no node
-leaves the rails by more than 0.1 V while asleep, and that the sleeping supply
-current is below 1 µA.
+Testbench
+~~~~~~~~~
+
+``benches/core/wakeup.sp`` measures Gm directly. A 0 V source joins OUTP and
+OUTN, and 1 pF from each output to ground stands in for ``mim_load``. With
+both outputs at one voltage the current through the source is
+(i_op - i_on) / 2, so Gm(t) = 2 i(vshort) / v_test, while the common mode is
+free under a testbench stand-in for the CMFB of ``gm_cell`` (20 µA/V per
+output, limited to 2 µA, asleep with the cell). The inputs carry a 40 mV
+differential test signal from bench sources at all times, which is what they
+see in a filter whose cells hold their outputs at VCM. VCON comes from an
+ideal source through 100 kΩ with 100 pF at the pin, and the bias current into
+IBIAS is off while PD is high, standing in for the bias core.
+
+Each run has two starts, and the slower one is reported: PD released from the
+PD = 1 operating point (an unlimited sleep) and PD released after 100 µs
+asleep from the awake state. The settled values come from a PD = 0 operating
+point of the same deck. ``cuecell.wake`` reports, for each start, the time
+from the falling PD edge until Gm stays within 1 % and the output common mode
+within 10 mV, and beside it the settling of each term of the budget: V_X
+within 1 % of itself, the M3 gate line within 1 % of V_X (an error there
+moves V_X one to one), the Io line within the shift that 0.7 % of Io causes,
+and the cascode lines within 1 mV. It also integrates the charge drawn from
+the VCON pin (q_vcon). It fails a run in which a node leaves the rails by
+more than 0.1 V while asleep, the supply current before release is above
+1 µA, or an output strays more than 10 mV from VCM while asleep. The transient
+uses gear integration, because the trapezoidal rule leaves the current through
+the 0 V source ringing by about 1 %. The cell connected as a resistor into
+1 pF is a figure of ``benches/core/step_resistor.sp`` (the resistor step
+columns of the figures page), not the wake-up figure.
+
+Sequence at wake
+~~~~~~~~~~~~~~~~
+
+When PD falls the output holds open, the Io switches close and MF5 lifts G5
+from VSS, so the Io sources start with a large overdrive and settle as the
+reference loop closes. The M3 gate buffer starts from its tail on G5 and
+slews G3 up from VSS. While G3 is low, M3 is off and Io lifts Y, and M2 stays
+off. Once G3 reaches VCON, M3 pulls Y down, M2 turns on and the regulation
+loop settles X. NA charges from its resting voltage as soon as M9 conducts.
+
+Results
+~~~~~~~
+
+The ``make study`` run of the kept design (attempt 8 below) gave these figures.
+Times are from the falling PD edge. The wake-up figure of each point is the
+later of Gm and the common mode, and the slower of the two starts.
 
 .. list-table::
    :header-rows: 1
 
-   * - Gm target (µA/V)
-     - tt (µs)
-     - ss 85 °C (µs)
-     - ff -40 °C (µs)
-   * - 10
-     - 2.75
-     - 2.72
-     - 2.82
-   * - 30
-     - 1.68
-     - 2.24
-     - 1.57
-   * - 50
-     - 2.38
-     - 4.79
-     - 1.29
+   * - Corner
+     - Gm target (µA/V)
+     - wake-up, cold start / after 100 µs asleep (µs)
+     - common mode within 10 mV (µs)
+     - V_X within 1 % (µs)
+     - G3 within 1 % of V_X (µs)
+     - Io line within 0.7 % of Io (µs)
+     - charge from VCON (fC)
+   * - tt
+     - 10
+     - 4.39 / 4.39
+     - 2.46
+     - 3.26
+     - 3.36
+     - 1.20
+     - -1.1
+   * - tt
+     - 30
+     - 2.07 / 2.07
+     - 1.31
+     - 1.98
+     - 1.79
+     - 1.04
+     - -1.2
+   * - tt
+     - 50
+     - 1.91 / 1.91
+     - 1.14
+     - 1.87
+     - 1.84
+     - 0.95
+     - -1.2
+   * - ss 85 °C
+     - 10
+     - 4.01 / 4.01
+     - 2.27
+     - 2.87
+     - 3.25
+     - 1.42
+     - -1.4
+   * - ss 85 °C
+     - 30
+     - 2.05 / 2.05
+     - 1.33
+     - 1.95
+     - 2.23
+     - 1.12
+     - -1.5
+   * - ss 85 °C
+     - 50
+     - 1.97 / 1.97
+     - 1.18
+     - 1.91
+     - 1.86
+     - 1.05
+     - -1.5
+   * - ff -40 °C
+     - 10
+     - 5.22 / 5.22
+     - 2.99
+     - 3.99
+     - 3.66
+     - 0.33
+     - -0.8
+   * - ff -40 °C
+     - 30
+     - 2.15 / 2.15
+     - 1.33
+     - 2.05
+     - 1.86
+     - 0.96
+     - -0.9
+   * - ff -40 °C
+     - 50
+     - 1.64 / 1.64
+     - 1.12
+     - 1.58
+     - 1.83
+     - 0.86
+     - -0.9
 
-The wake-up row (at most 2 µs) is met at three of the nine points. In every
-case Gm is the slower part, and the common mode settles within 0.05 µs. At
-Gm = 10 µA/V, Gm is proportional to V_X (about 32 mV at tt), so 1 % of Gm means
-V_X within about 0.3 mV. The regulation loop has a time constant near 0.56 µs
-there (unity gain at 282 kHz), so any disturbance of X or Y at wake needs about
-4.6 time constants, near 2.6 µs, to settle to that accuracy. At the top of the
-range at ss 85 °C the ringing of the resistor connection dominates.
+The row (at most 2 µs) is met at the three corners at 50 µA/V only. The worst
+figure is 5.22 µs at ff -40 °C and 10 µA/V, and 30 µA/V misses by 0.05 to
+0.15 µs. Both starts give the same figure within 0.01 µs, because no node
+keeps a state of its own from before the sleep. The cell draws about 1 fC from
+the VCON pin at each wake, against the 10 fC of the pin table, and the pin
+moves by about 0.01 mV. The first design drew 2.3 to 2.4 pC on the same
+testbench and moved the pin by 21 to 23 mV (one run at tt and 10 µA/V, with
+the g5 node mapped onto IBIAS in a scratch copy of the testbench).
+
+At ff -40 °C and 10 µA/V, the slowest point, the terms of the budget compare
+as follows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step of the wake-up budget
+   * - Step of the budget
      - Budget (µs)
-     - Core study at tt, Gm = 10 µA/V
-   * - bias core start and distribution
+     - Measured (µs)
+   * - bias lines and the M3 gate buffer from their sleeping state
      - 0.4
-     - not part of the core study. The bias is ideal and present at once.
-   * - Y from its sleeping voltage, C_Y ΔV_Y / (I1 - Io)
-     - 0.5
-     - 2.8 pF × 31 mV / 0.9 µA = 0.10 (ΔV_Y after a 20 µs sleep)
-   * - regulation loops and mirrors
-     - 0.3
-     - loop time constant 0.56 µs, so V_X needs about 2.6 µs to reach 1 %
-   * - output settling into 1 pF
-     - 0.5
-     - the resistor connection rings, 1.55 µs to 1 %
+     - Io line 0.33. G3 first reaches VCON after about 0.7 µs, and then
+       follows the disturbances of X until 3.66.
+   * - regulation loop to 1 % of Gm
+     - 1.1
+     - V_X 3.99, Gm 5.22
+   * - output common mode within 10 mV
+     - 0.3, in parallel
+     - 2.99
    * - reserve
-     - 0.3
+     - 0.5
      -
-   * - total
-     - 2.0
-     - 2.75 measured
+
+During the loop's settling Gm lags V_X. M2 carries I1 - I3, and while Y is
+still moving, M3 differs from Io by the current that charges C_Y. The output current is then off by C_Y dV_Y/dt even
+when V_X is within 1 %, because X is a low-impedance node (gds1 + gm3' near
+120 µA/V). Gm settles only when Y does. The common mode follows the same
+imbalance between the pMOS outputs and the nMOS mirror while NA charges, and
+the testbench's CMFB stand-in of 20 µA/V turns 0.2 µA of imbalance into
+10 mV.
 
 Attempts on wake-up
 ~~~~~~~~~~~~~~~~~~~
 
-Each attempt below was simulated with the benches of this study on a scratch
-copy of the core netlist. None is kept.
+Attempts 1 to 4 ran on the first wake-up testbench, which connected the core
+as a resistor into 1 pF, held the sleeping outputs near VCM through bench
+resistors and drove VCON from an ideal source. Attempts 5 to 9 ran on the
+short-circuit testbench above, attempts 5 to 7 and 9 on a scratch copy of it
+with the same sources, loads and starts and with the figures taken by a
+scratch script, each at the three corners unless a row says otherwise.
+Attempt 5 ran before the testbench used gear integration, so its figures
+carry the ringing of the trapezoidal rule. Only attempt 8 is kept.
 
 .. list-table::
    :header-rows: 1
@@ -558,9 +737,11 @@ copy of the core netlist. None is kept.
    * - Attempt
      - Change
      - Result
-   * - 1 (kept)
-     - the design above
-     - 2.72 to 2.82 µs at Gm = 10 µA/V, 4.79 µs at ss 85 °C and 50 µA/V
+   * - 1
+     - the first design: Y floating while asleep, a switch between M2 and X,
+       M3's gate switched to VCON
+     - 2.72 to 2.82 µs at Gm = 10 µA/V, 4.79 µs at ss 85 °C and 50 µA/V, on
+       the first testbench after a stated longest sleep of 100 µs
    * - 2
      - a capacitor of 0.5 or 2 pF from X to Y on each side, in parallel with
        M3
@@ -579,29 +760,147 @@ copy of the core netlist. None is kept.
        0.45 pF)
      - Gm bandwidth at tt rises to 1.09 and 3.75 MHz at 10 µA/V and to 6.7 and
        11.0 MHz at 50 µA/V. Wake-up at 10 µA/V becomes 2.79 to 4.17 µs
-       (L = 6 µm) and 2.95 to 4.23 µs (L = 4 µm). At 50 µA/V no run gives a
-       figure. The resistor connection does not settle within 10 µs after
-       release (L = 6 µm at every corner, L = 4 µm at ff -40 °C), or a node of
-       the testbench's VCON-search instance leaves the rails while asleep and
-       the run is refused (L = 4 µm at tt and ss 85 °C). Sizing predicts
-       5.75 mV of offset sigma at L = 6 µm.
+       (L = 6 µm) and 2.95 to 4.23 µs (L = 4 µm). At 50 µA/V the resistor
+       connection does not settle within 10 µs. Sizing predicts 5.75 mV of
+       offset sigma at L = 6 µm.
+   * - 5
+     - a pfet_01v8_lvt source follower (8 / 0.5 µm, two units, n-well on its
+       source) from Y to a separate gate line of M2, M4 and M9, so that the
+       loop node Y carries only the follower's gate. The gate line is pulled
+       to VDD and Y held at VCM while asleep. M3's gate from an OTA buffer,
+       the Io line from a buffered diode, outputs held at VCM. Io sources cut
+       at their sources, and every bias device on G5 sized like M5.
+     - at tt and 10 µA/V, 5.4 to 8.5 µs or not settled within 10 µs over six
+       variants of the compensation and the buffer's tail. G5 carried 6.6 pF
+       and took a 0.4 to 0.6 V kick when the source switches closed, Y was
+       kicked by the follower's gate-source capacitance as the gate line fell
+       from VDD, and Y ran up to VDD while G3 was still low.
+   * - 6
+     - attempt 5 with the Io switches in the drains, the buffer tail and
+       follower bias from small devices (0.66 / 4 µm) on G5, 1 pF on Y, a
+       5.6 µA buffer tail, and Y released from VCM 0.4 µs after PD by an
+       ideal delay
+     - loop unity gain at 10 µA/V of 476 to 489 kHz with 59 to 69° of phase
+       margin, and wake-up at 10 µA/V of 2.38, 2.47 and 2.41 µs (tt, ss 85 °C,
+       ff -40 °C). At the top of the range the follower's pole sits below the
+       loop's crossover: phase margin -15 to 8° at 50 µA/V, the 50 µA/V runs
+       oscillate, and 30 µA/V takes 3.1 to 5.9 µs. The core draws 97.2 µA at
+       VCON_MAX at ff -40 °C.
+   * - 7
+     - attempt 6 with 3 pF on Y and 2.8 µA in each follower, compensated for
+       45° at the top
+     - phase margin at 50 µA/V of 48.8, 46.7 and 52.9°, but the loop's unity
+       gain at 10 µA/V falls to 174 to 179 kHz, and wake-up at 10 µA/V to
+       6.50, 5.98 and 8.23 µs (2.07 to 2.58 µs at 30 and 50 µA/V). The core
+       draws 97.6 µA at VCON_MAX at ff -40 °C.
+   * - 8 (kept)
+     - the loop of the first design with the sleeping states and buffers of
+       attempt 6: Y pulled to VDD while asleep and no switch between M2 and X,
+       the M3 gate buffer with a 4-unit tail, the buffered Io diode with its
+       switches in the drains, the outputs held at VCM, the cascode nodes PA
+       and QA pulled to VDD
+     - see Results above
+   * - 9
+     - attempt 8 with a clamp on Y at wake (pfet_01v8_lvt 1 / 1 µm per side
+       from Y to VSS, gate on VCM, n-well on Y, switched by PDB)
+     - 2.53, 2.39 and 4.05 µs at 10 µA/V and 1.98, 1.98 and 2.02 µs at
+       30 µA/V, with 1.9 to 3.8 nA of leakage into Y at the operating point
+       (see Why the row stays open)
 
-Faster mirrors buy Gm bandwidth only with offset, and they did not shorten the
-wake-up in these runs. The wake-up row therefore stays open at Gm = 10 µA/V and
-at the top of the range at ss 85 °C, with 4.79 µs as the worst figure.
+A follower between Y and the mirror gates removes the mirror capacitance from
+the loop node, but its own pole then joins the loop. The loop's crossover is
+four to six times higher at the top of the range than at the bottom, so
+compensating the top for 45° brings the bottom back below the first design.
+A follower fast enough for both ends would need several microamperes more on
+each side, which the supply row cannot carry (the core of attempt 7 already
+draws 97.6 µA at ff -40 °C against 100 µA for the whole cell).
+
+Why the row stays open
+~~~~~~~~~~~~~~~~~~~~~~
+
+The wake-up at 10 µA/V is limited by the regulation loop, whatever the other
+terms do. Three runs on scratch copies of the kept core at tt and 10 µA/V show
+it:
+
+* Y held while asleep at 1.8, 1.3, 1.17 (its operating voltage) or 1.0 V by an
+  ideal source gave 4.33 to 4.38 µs. While G3 is still low M3 is off, Io lifts
+  Y towards VDD whatever its start, and the sleeping state of Y does not
+  matter.
+* An ideal G3, at VCON from the PD edge on, gave 3.72 µs with Y starting at
+  VDD and 3.58 µs with Y starting at its operating voltage.
+* In every run Y then falls at about 0.4 V/µs. X sits where M1 takes the
+  current of M3 (15 to 25 mV), so M3 carries only 20 to 30 % more than Io, and
+  the difference of about 1 µA is all that discharges the 2.8 pF on Y.
+
+From a start near its operating point the loop still needs
+τ ln(ΔV_X0 / 0.01 V_X), and with the measured unity gain of 253 to 287 kHz
+(τ of 0.55 to 0.63 µs) a full disturbance takes 2.5 to 2.9 µs, over the
+whole 2 µs row before any bias line has started. Every lever on τ is closed
+by another row:
+
+* Smaller mirror gates (attempt 4) cost offset: 5.75 mV predicted at
+  L = 6 µm, against the 5 mV row.
+* A follower between Y and the mirror gates (attempts 5 to 7) moves the
+  problem to the follower's pole. The loop's crossover at the top of the range
+  is four to six times that at the bottom, so the top's phase margin sets the
+  compensation, and the bottom ends slower than with no follower.
+* More current in a follower, in the M3 gate buffer or in a sink at X costs
+  supply current at the top, where the core already draws 87.5 µA at
+  ff -40 °C with about 12 µA still to come for the CMFB and the bias core. The
+  second review's scratch experiments with ideal sinks at X of 1 to 3 µA gave
+  a loop of 379 to 523 kHz and 1.9 to 2.6 µs, at the cost of gm_high at
+  ss 85 °C and 1.7 mV of offset sigma for 2 µA.
+* A larger Io raises gm3' against gds1, but Io must stay below I1 at
+  10 µA/V at every corner, and it is already at 1.4 µA against 2.06 µA for I1
+  at ff -40 °C.
+
+A ninth attempt, not kept, clamped Y at wake instead of speeding the loop: a
+pfet_01v8_lvt of 1 / 1 µm per side from Y to VSS with its gate on VCM, its
+n-well on Y and a switch on PDB, which pulls Y from VDD to about VCM + |Vt|
+as soon as PD falls. It gave 2.53, 2.39 and 4.05 µs at 10 µA/V and 1.98, 1.98
+and 2.02 µs at 30 µA/V (tt, ss 85 °C, ff -40 °C) on a scratch copy of the
+testbench. A clamp trades its pull at wake against its leakage at the
+operating point by exp(ΔV_Y / n U_T). This one leaks 1.9 and 3.8 nA at tt and
+ss 85 °C at 10 µA/V, and the mismatch of that leakage between the sides adds
+about 0.2 to 0.4 mV of offset sigma through V_X. At ff -40 °C the threshold of
+the lvt device is higher, the clamp level moves up and the gain is lost. A
+clamp strong enough for 2 µs at 10 µA/V would leak tens of nanoamperes (24 nA
+at ss 85 °C for 1 / 0.5 µm), which the offset row cannot carry.
+
+The row therefore stays in ``signoff/pending`` with 5.22 µs at ff -40 °C and
+10 µA/V as its worst figure, met at 50 µA/V and missed by 0.05 to 0.15 µs at
+30 µA/V.
+
+Offset and bandwidth of the mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mirror pair of gate area WL on a node carrying three such gates has its
+pole near gm_m / (2π · 2 C_ox WL), and its threshold mismatch reaches the input
+as gm_m σ_ΔVt / gm1. Eliminating WL gives
+
+    σ_in ≈ (A_VT / gm1) √(4π f_p C_ox gm_m)
+
+With this design's numbers at Gm = 10 µA/V (gm1 of 5.2 µA/V and gm_m of 10.0
+to 10.5 µA/V from the operating points of M1A and M2A, A_VT of a
+pfet_01v8_lvt pair of 12.9 mV·µm from the unit sigma on the figures page,
+C_ox of 8.3 fF/µm²), one mirror pair costs about 2.6 mV of input-referred sigma
+at a 1 MHz pole and 8.1 mV at 10 MHz. The excess_phase row asks for 3° at
+4 MHz, which a first-order Gm path meets only with its pole near
+4 MHz / tan 3° = 76 MHz, or about 22 mV of sigma for one mirror pair against
+the 5 mV offset row. The row therefore stays unmet with any mirror at this
+current, and its pending entry gives this bound as its reason.
 
 Open items
 ----------
 
 * The wake-up row, as above.
-* The excess phase of the integrator at 4 MHz (a stretch row). With a Gm
-  bandwidth of 0.3 to 2.6 MHz it will be far above 3°. The phase bench is not
-  built yet.
-* At wake the cascode nodes PA, QA and RA recharge through M6, M7 and M12, and
-  each output takes a common-mode pulse of about 200 fC, which the CMFB of
-  ``gm_cell`` has to absorb.
-* Over sleeps of 1 ms and longer, NA drifts up, and M11 sinks a surge from its
-  output at wake.
+* The excess phase of the integrator at 4 MHz (a stretch row), by the bound
+  above. The phase bench is not built yet.
+* The supply current of the core at VCON_MAX rose to 87.5 µA at ff -40 °C with
+  the M3 gate buffer and the Io follower, which leaves about 12 µA for the CMFB
+  and the bias core of ``gm_cell``.
+* The sizing model's supply current leaves out the M3 gate buffer and the Io
+  follower, so it now reads several microamperes low.
 
 Running the study
 -----------------
@@ -609,6 +908,6 @@ Running the study
 ``make study`` netlists the schematics, runs sizing and every bench at every
 corner and target, with 40 mismatch samples at tt for each target, and writes
 ``doc/half_circuit_figures.rst`` and ``build/study/figures.json``. It makes 69
-nominal runs, 120 mismatch runs and 4 sizing runs. Its last run took 9.7
-minutes on 8 cores, most of it in the wake-up and resistor-step transients and
-the mismatch runs.
+nominal runs, 120 mismatch runs and 4 sizing runs. The run behind this page
+took about 9 minutes on 8 cores, most of it in the wake-up and resistor-step
+transients and the mismatch runs.
