@@ -181,8 +181,8 @@ def check_sleep(vectors, vdd, rise, fall):
                 raise WakeError(f"asleep, {name} is {1e3 * (values[index] - vcm[index]):.2f} mV from VCM at "
                                 f"{time[index]:.6g} s, so the outputs are not held at VCM")
 
-    # trapezoidal integration leaves the supply current ringing from point to point (about 0.7 uA
-    # in a sleeping transistor core), so the current is averaged over the last microsecond
+    # the supply current can ring from point to point (about 0.7 uA in a sleeping transistor core under
+    # the trapezoidal rule), so it is averaged over the last microsecond
     current = vector(vectors, "i(vsupply)")
     tail = [index for index in window if time[index] >= time[window[-1]] - SLEEP_AVERAGE]
     if len(tail) < 2:

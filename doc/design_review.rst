@@ -55,7 +55,7 @@ Findings
        asleep and stated 100 µs as the longest sleep for which its wake-up
        held. That is no longer how the design works. The second design
        relies on no held charge and pulls Y to VDD while asleep, a static
-       state, so no longest sleep is stated (see finding 15 and I6.2).
+       state, so no longest sleep is stated (see finding 15 and C2).
      - ``benches/core/wakeup.sp`` with ``cuecell.wake`` in ``make study``,
        at every corner and Gm target, from the PD = 1 operating point and
        after 100 µs asleep. The wake-up row is still unmet and stays open
@@ -201,17 +201,16 @@ Second review: wake-up and common mode
 --------------------------------------
 
 The first wake-up design of the core left the wake-up row unmet. A second
-reading of the plan raised the four cases of issue 6 (below), and the plan was
+reading of the design raised four cases (C1 to C4 below), and the design was
 revised for the state of a sleeping cell inside a filter, the drive of the VCON
 pin and the spread of the common mode over mismatch. The second review then
-read the revised plan and the half-circuit study by hand. It ran no simulation,
-so its failing cases are worked from the study's figures. Two scratch
-experiments on the study's benches, a split M2 and a current sink at X, were
-not kept. They showed that a testbench with the cell connected as a resistor
-into 1 pF measures the ringing of that connection along with Gm, and that the
-power-down switch between M2 and X kicked X at wake. The findings continue the
-numbering of the first review, and the second wake-up design of the core
-answers them.
+worked its failing cases from the revised design and the figures of the
+half-circuit study, without simulation. Two scratch experiments on the study's
+benches, a split M2 and a current sink at X, were not kept. They showed that a
+testbench with the cell connected as a resistor into 1 pF measures the ringing
+of that connection along with Gm, and that the power-down switch between M2
+and X kicked X at wake. The findings continue the numbering of the first
+review, and the second wake-up design of the core answers them.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +294,7 @@ answers them.
        sigma) does not depend on the sense devices, so 3 sigma is at least
        13.5 mV whatever their size.
      - A (cm_error_spread)
-     - The plan budgets the CMFB transconductance together with the sense
+     - The CMFB transconductance is budgeted together with the sense
        device sizes, at least about 17 µA/V with 40 µm² sense devices at
        Gm = 50 µA/V. The CMFB comes with the whole-cell schematic and is not
        built yet.
@@ -303,19 +302,20 @@ answers them.
        limits hold the row (mean minus and plus 3 sigma of 40 mismatch
        samples within ±10 mV at each target).
 
-The wake-up row is still unmet at Gm = 10 µA/V at every corner, and it is
-close to its limit at 30 and 50 µA/V (see *Half-circuit study*, Wake-up). It
+The wake-up row is met at 50 µA/V, missed by 0.05 to 0.15 µs at 30 µA/V and
+missed by about 2 to 3 µs at 10 µA/V (see *Half-circuit study*, Wake-up). It
 stays in ``signoff/pending`` as ``gm_cell:spec:wakeup`` with its best figure.
-Two causes remain. At the bottom of the range the loop's unity gain is about
-250 to 290 kHz, so 4.6 time constants from a full disturbance take about
-2.6 µs. The M3 gate line also slews at wake, because its 1600 µm² of M3 gate
-fills as the line rises while X is at VSS. The follower of attempt 6 raised
-the loop's unity gain at the bottom to about 480 kHz but left the top of the
-range with negative phase margin. Compensated for 45° at the top (attempt 7),
-it brought the bottom down to about 175 kHz.
+At the bottom of the range the loop's unity gain is 253 to 287 kHz, so a full
+disturbance of X takes 2.5 to 2.9 µs to settle to 1 % of Gm. Before that, the
+M3 gate buffer must fill the 1600 µm² of M3 gate, and until G3 reaches VCON,
+Io lifts Y towards VDD, from where only about 1 µA brings it back. The
+follower of attempt 6 raised the loop's unity gain at the bottom to about
+480 kHz but left the top of the range with negative phase margin.
+Compensated for 45° at the top (attempt 7), it brought the bottom down to
+about 175 kHz.
 
-Issue 6
-~~~~~~~
+Cases from the second reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ Issue 6
      - Case
      - Outcome
      - Status
-   * - I6.1
+   * - C1
      - The wakeup testbench held the sleeping outputs at VCM through bench
        resistors, which nothing does in the filter. There the outputs and
        inputs float and leak towards a rail, M1 stays off until the CMFB
@@ -334,7 +334,7 @@ Issue 6
        them the inputs of the cells they drive. The testbench checks the
        hold (finding 14).
      - Fixed
-   * - I6.2
+   * - C2
      - The design chose the longest sleep for which its wake-up held. Y
        floated, and over a 1 s sleep 1 pA on 2 pF moves it by 0.5 V.
      - No node relies on held charge and every sleeping state is static
@@ -342,13 +342,13 @@ Issue 6
        which stands for a sleep of any length, as well as after 100 µs
        asleep.
      - Fixed
-   * - I6.3
+   * - C3
      - Pulling M3's gate line from VCON draws about 0.7 pC a wake, and the
        pin was ideal in the testbench.
      - The in-cell buffer drives the line, and the testbench gives the pin
        its impedance and prints q_vcon (finding 13).
      - Fixed
-   * - I6.4
+   * - C4
      - The common-mode error is checked only without mismatch and has no
        mismatch budget.
      - The cm_error_spread row is in the locked limits, and the CMFB budget

@@ -196,7 +196,8 @@ Io sources use 20 µm units. Io is raised as far as the rule Io < I1 at
 Gm = 10 µA/V allows at every corner. The mirror ratio k = 1 doubles I1 at a
 given Gm against k = 2, which makes room for Io = 1.4 µA. It also halves every
 mirror error referred to the input, at the price of about 20 % more supply
-current (80.6 µA at VCON_MAX at ff -40 °C, against 100 µA).
+current (87.5 µA at VCON_MAX at ff -40 °C with the M3 gate buffer and the Io
+follower, against 100 µA).
 
 The pMOS mirror units have their W set by headroom. M4 and its cascode share
 the 0.8 V between VDD and VCM, so the mirror overdrive at the top of the range
@@ -209,7 +210,7 @@ improves by 0.3 mV, but 11 pF on Y slows the regulation loop until Gm at
 Low-threshold devices
 ~~~~~~~~~~~~~~~~~~~~~
 
-pfet_01v8_lvt is used in two places, each because the standard device does not
+pfet_01v8_lvt is used in three places, each because the standard device does not
 fit:
 
 * Mirrors M2, M4 and M9. At VCON_MAX at ff -40 °C a unit carries about 5 µA
@@ -221,6 +222,11 @@ fit:
   needs PA ≥ 1.25 V at VCON_MAX. \|V_GS\| of pfet_01v8 rises by about 0.09 V from
   tt to ff -40 °C, which leaves VCP near 0 V there. With pfet_01v8_lvt,
   VCP = 0.56 V puts PA at 1.31 to 1.36 V.
+* Input pair MBA, MBB of the M3 gate buffer. Its gates sit on VCON, up to
+  0.755 V, and its tail needs VCON + \|V_GS\| plus the saturation voltage of
+  MBT and the drop of MBS below VDD. With pfet_01v8 at 1.20 V at ff -40 °C the
+  tail node would sit near 1.96 V, above VDD. With pfet_01v8_lvt MBT keeps 39
+  to 52 mV of margin at VCON_MAX (table below).
 
 At VCON_MAX the operating points of the schematic (``@m...[vds]`` and
 ``[vdsat]``) give these margins of \|V_DS\| over V_DSAT, taken on the kept
@@ -856,7 +862,7 @@ by another row:
 
 A ninth attempt, not kept, clamped Y at wake instead of speeding the loop: a
 pfet_01v8_lvt of 1 / 1 µm per side from Y to VSS with its gate on VCM, its
-n-well on Y and a switch on PDB, which pulls Y from VDD to about VCM + |Vt|
+n-well on Y and a switch on PDB, which pulls Y from VDD to about VCM + \|V_T\|
 as soon as PD falls. It gave 2.53, 2.39 and 4.05 µs at 10 µA/V and 1.98, 1.98
 and 2.02 µs at 30 µA/V (tt, ss 85 °C, ff -40 °C) on a scratch copy of the
 testbench. A clamp trades its pull at wake against its leakage at the
