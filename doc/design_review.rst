@@ -248,7 +248,7 @@ review, and the second wake-up design of the core answers them.
      - The M3 gate line G3 is driven by a unity-gain OTA buffer inside the
        cell (pfet_01v8_lvt input pair MBA/MBB, nMOS mirror load MBLA/MBLB,
        tail MBT from the G5 line with switch MBS), which is off while asleep.
-       The VCON pin sees only the gate of MBA (two 4 × 1 µm units). The
+       The VCON pin sees only the gate of MBA (two 8 × 1 µm units). The
        buffer's offset is common to both sides, and the VCON search for the
        Gm target absorbs it.
      - The wakeup testbench drives VCON through 100 kΩ with 100 pF at the
@@ -302,12 +302,11 @@ review, and the second wake-up design of the core answers them.
        limits hold the row (mean minus and plus 3 sigma of 40 mismatch
        samples within ±10 mV at each target).
 
-The wake-up row is met at 50 µA/V, missed by 0.05 to 0.15 µs at 30 µA/V and
-missed by about 2 to 3 µs at 10 µA/V (see *Half-circuit study*, Wake-up). It
-stays in ``signoff/pending`` as ``gm_cell:spec:wakeup`` with its best figure.
-At the bottom of the range the loop's unity gain is 253 to 287 kHz, so a full
-disturbance of X takes 2.5 to 2.9 µs to settle to 1 % of Gm. Before that, the
-M3 gate buffer must fill the 1600 µm² of M3 gate, and until G3 reaches VCON,
+The wake-up row is met at 30 and 50 µA/V and missed by 1.7 to 3.0 µs at
+10 µA/V (see *Half-circuit study*, Wake-up). It stays in ``signoff/pending``
+as ``gm_cell:spec:wakeup`` with its best figure. At the bottom of the range
+the loop's unity gain is 256 to 293 kHz, so a full disturbance of X takes
+2.5 to 2.9 µs to settle to 1 % of Gm. Before that, the M3 gate buffer must fill the 1600 µm² of M3 gate, and until G3 reaches VCON,
 Io lifts Y towards VDD, from where only about 1 µA brings it back. The
 follower of attempt 6 raised the loop's unity gain at the bottom to about
 480 kHz but left the top of the range with negative phase margin.

@@ -110,9 +110,9 @@ holds the operating values.
      - G5 and IBIAS pulled to VSS in power-down
    * - MBA, MBB
      - pfet_01v8_lvt
-     - 4 / 1
+     - 8 / 1
      - 2
-     - 8
+     - 16
      - input pair of the M3 gate buffer (MBB diode-connected on G3)
    * - MBLA, MBLB
      - nfet_01v8
@@ -123,7 +123,7 @@ holds the operating values.
    * - MBT, MBS
      - pfet_01v8
      - 0.66 / 4, 2 / 0.5
-     - 4, 1
+     - 6, 1
      -
      - tail of the M3 gate buffer on G5, and its switch
    * - MG3D
@@ -196,7 +196,7 @@ Io sources use 20 µm units. Io is raised as far as the rule Io < I1 at
 Gm = 10 µA/V allows at every corner. The mirror ratio k = 1 doubles I1 at a
 given Gm against k = 2, which makes room for Io = 1.4 µA. It also halves every
 mirror error referred to the input, at the price of about 20 % more supply
-current (87.5 µA at VCON_MAX at ff -40 °C with the M3 gate buffer and the Io
+current (89.5 µA at VCON_MAX at ff -40 °C with the M3 gate buffer and the Io
 follower, against 100 µA).
 
 The pMOS mirror units have their W set by headroom. M4 and its cascode share
@@ -225,12 +225,12 @@ fit:
 * Input pair MBA, MBB of the M3 gate buffer. Its gates sit on VCON, up to
   0.755 V, and its tail needs VCON + \|V_GS\| plus the saturation voltage of
   MBT and the drop of MBS below VDD. With pfet_01v8 at 1.20 V at ff -40 °C the
-  tail node would sit near 1.96 V, above VDD. With pfet_01v8_lvt MBT keeps 39
-  to 52 mV of margin at VCON_MAX (table below).
+  tail node would sit near 1.96 V, above VDD. With pfet_01v8_lvt MBT keeps 41
+  to 57 mV of margin at VCON_MAX (table below).
 
 At VCON_MAX the operating points of the schematic (``@m...[vds]`` and
 ``[vdsat]``) give these margins of \|V_DS\| over V_DSAT, taken on the kept
-design of attempt 8 on wake-up:
+design of attempt 10 on wake-up:
 
 .. list-table::
    :header-rows: 1
@@ -243,26 +243,26 @@ design of attempt 8 on wake-up:
      - M3
      - MBT
    * - tt
-     - 79, 84 mV
+     - 79, 83 mV
      - 125, 263 mV
      - 277, 329 mV
      - 330 mV
-     - 571 mV
-     - 48 mV
+     - 570 mV
+     - 51 mV
    * - ss 85 °C
-     - 86, 91 mV
+     - 85, 91 mV
      - 102, 252 mV
-     - 265, 300 mV
+     - 264, 300 mV
      - 360 mV
-     - 557 mV
-     - 39 mV
+     - 556 mV
+     - 41 mV
    * - ff -40 °C
      - 68, 71 mV
      - 165, 290 mV
-     - 292, 370 mV
+     - 291, 370 mV
      - 295 mV
-     - 586 mV
-     - 52 mV
+     - 585 mV
+     - 57 mV
 
 M4 and M9 have the least room, which is why the mirror overdrive cannot grow.
 The tail of the M3 gate buffer (MBT) also runs close to the edge at VCON_MAX,
@@ -309,7 +309,7 @@ corner for THD and the sample sigma of 40 mismatch runs at tt.
 Figures of the chosen design
 ----------------------------
 
-The run of ``make study`` on the kept design (attempt 8 on wake-up) gave the
+The run of ``make study`` on the kept design (attempt 10 on wake-up) gave the
 figures below. The full tables, with the sizing prediction beside each
 simulated figure, are on the generated page *Half-circuit figures*.
 
@@ -324,23 +324,23 @@ simulated figure, are on the generated page *Half-circuit figures*.
    * - gm_low (µA/V)
      - ≤ 10
      - 0.01
-     - 7.18
+     - 7.29
      - 0.00
    * - gm_high (µA/V)
      - ≥ 50
-     - 63.6
-     - 51.6
-     - 84.5
+     - 63.7
+     - 51.7
+     - 84.7
    * - supply current at VCON_MAX (µA)
      - ≤ 100
-     - 72.0
-     - 62.0
-     - 87.5
+     - 73.7
+     - 63.6
+     - 89.5
    * - THD at 10 / 30 / 50 µA/V (dB)
      - ≤ -40
-     - -46.3 / -58.0 / -55.6
-     - -47.9 / -59.5 / -53.3
-     - -42.2 / -56.0 / -56.0
+     - -46.5 / -60.5 / -57.2
+     - -48.3 / -62.4 / -54.5
+     - -42.3 / -58.3 / -58.0
    * - offset sigma at 10 / 30 / 50 µA/V, 40 samples (mV)
      - ≤ 5
      - 4.34 / 2.66 / 2.05
@@ -348,21 +348,21 @@ simulated figure, are on the generated page *Half-circuit figures*.
      -
    * - wake-up at 10 / 30 / 50 µA/V (µs)
      - ≤ 2
-     - 4.39 / 2.07 / 1.91
-     - 4.01 / 2.05 / 1.97
-     - 5.22 / 2.15 / 1.64
+     - 4.09 / 1.69 / 1.28
+     - 3.68 / 1.67 / 1.58
+     - 4.95 / 1.73 / 1.33
 
-The supply current includes the M3 gate buffer and the Io follower, about 7 µA
-at ff -40 °C, and leaves about 12 µA for the CMFB and the bias core of
+The supply current includes the M3 gate buffer and the Io follower, about 9 µA
+at ff -40 °C, and leaves about 10 µA for the CMFB and the bias core of
 ``gm_cell``. The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40
 samples estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample
 gives 4.34 mV, so that aim is not reached. Nothing added for power-down and
 wake-up changes the offset budget: the buffer's offset and the Io follower act
 on both sides alike, and the VCON search for the Gm target absorbs them. The
 THD stretch row (≤ -50 dB) is not met at Gm = 10 µA/V at any corner, with
--42.2 dB at ff -40 °C as the worst figure, because the Gm bandwidth there is
+-42.3 dB at ff -40 °C as the worst figure, because the Gm bandwidth there is
 near 300 to 370 kHz and the loop no longer holds V_X well at 200 kHz. The
-wake-up row is met only at 50 µA/V (see Wake-up).
+wake-up row is met at 30 and 50 µA/V and missed at 10 µA/V (see Wake-up).
 
 Sizing model
 ------------
@@ -477,7 +477,7 @@ length, and the core states no longest sleep.
      - none
      - static CMOS
 
-The supply current with PD asserted at VCON_MAX is 0.6 nA at tt, 2.7 nA at
+The supply current with PD asserted at VCON_MAX is 0.7 nA at tt, 2.7 nA at
 ss 85 °C and 0.1 nA at ff -40 °C (``benches/core/pd.sp``), against the 0.1 µA
 limit.
 
@@ -503,8 +503,8 @@ makes a copy of the core netlist with those gates on their own net, and
 ratio is (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone would be wrong
 on this loop, because Y is driven by current sources and its capacitance sits
 on the load side. No compensation is added, since the phase margin is at least
-55° everywhere. The figures below come from the ``make study`` run of the
-kept design (attempt 8 on wake-up).
+54° everywhere. The figures below come from the ``make study`` run of the
+kept design (attempt 10 on wake-up).
 
 .. list-table::
    :header-rows: 1
@@ -519,28 +519,28 @@ kept design (attempt 8 on wake-up).
      - Step as a resistor into 1 pF: settling (µs) / overshoot (%)
    * - 10
      - tt / ss 85 °C / ff -40 °C
-     - 272 / 287 / 253
-     - 79.3 / 77.0 / 82.1
+     - 276 / 293 / 256
+     - 80.6 / 78.3 / 83.4
      - 335 / 369 / 301
      - 0 / 0 / 0
      - 2.34 / 0, 2.14 / 0, 2.56 / 0
-     - 1.55 / 70, 1.49 / 71, 1.62 / 70
+     - 1.55 / 70, 1.49 / 71, 1.62 / 69
    * - 30
      - tt / ss 85 °C / ff -40 °C
-     - 604 / 631 / 561
-     - 67.2 / 64.0 / 71.0
+     - 633 / 664 / 583
+     - 68.3 / 64.5 / 72.7
      - 1024 / 1253 / 818
      - 0 / 0 / 0
      - 0.82 / 0, 0.67 / 0, 0.99 / 0
      - 1.08 / 87, 1.37 / 90, 0.85 / 85
    * - 50
      - tt / ss 85 °C / ff -40 °C
-     - 873 / 932 / 803
-     - 60.1 / 55.7 / 64.7
+     - 928 / 988 / 852
+     - 59.8 / 54.5 / 65.6
      - 2164 / 2613 / 1527
      - 0 / 0.27 / 0
      - 0.35 / 0.7, 0.53 / 6.8, 0.56 / 0
-     - 1.38 / 98, 2.68 / 102, 0.78 / 95
+     - 1.38 / 98, 2.68 / 101, 0.78 / 95
 
 The Gm bandwidth follows the loop, which is slowest at the bottom of the range
 where gm2 is smallest. Gm itself shows no peaking above 0.3 dB. The cell
@@ -587,7 +587,7 @@ columns of the figures page), not the wake-up figure.
 Sequence at wake
 ~~~~~~~~~~~~~~~~
 
-When PD falls the output holds open, the Io switches close and MF5 lifts G5
+When PD falls the output holds release, the Io switches close and MF5 lifts G5
 from VSS, so the Io sources start with a large overdrive and settle as the
 reference loop closes. The M3 gate buffer starts from its tail on G5 and
 slews G3 up from VSS. While G3 is low, M3 is off and Io lifts Y, and M2 stays
@@ -597,9 +597,9 @@ loop settles X. NA charges from its resting voltage as soon as M9 conducts.
 Results
 ~~~~~~~
 
-The ``make study`` run of the kept design (attempt 8 below) gave these figures.
-Times are from the falling PD edge. The wake-up figure of each point is the
-later of Gm and the common mode, and the slower of the two starts.
+The ``make study`` run of the kept design (attempt 10 below) gave these
+figures. Times are from the falling PD edge. The wake-up figure of each point
+is the later of Gm and the common mode, and the slower of the two starts.
 
 .. list-table::
    :header-rows: 1
@@ -614,85 +614,85 @@ later of Gm and the common mode, and the slower of the two starts.
      - charge from VCON (fC)
    * - tt
      - 10
-     - 4.39 / 4.39
-     - 2.46
-     - 3.26
-     - 3.36
-     - 1.20
-     - -1.1
-   * - tt
-     - 30
-     - 2.07 / 2.07
-     - 1.31
-     - 1.98
-     - 1.79
-     - 1.04
-     - -1.2
-   * - tt
-     - 50
-     - 1.91 / 1.91
-     - 1.14
-     - 1.87
-     - 1.84
-     - 0.95
-     - -1.2
-   * - ss 85 °C
-     - 10
-     - 4.01 / 4.01
-     - 2.27
-     - 2.87
-     - 3.25
-     - 1.42
-     - -1.4
-   * - ss 85 °C
-     - 30
-     - 2.05 / 2.05
-     - 1.33
-     - 1.95
-     - 2.23
-     - 1.12
-     - -1.5
-   * - ss 85 °C
-     - 50
-     - 1.97 / 1.97
-     - 1.18
-     - 1.91
-     - 1.86
+     - 4.09 / 4.09
+     - 2.19
+     - 3.16
+     - 2.82
      - 1.05
-     - -1.5
+     - -1.7
+   * - tt
+     - 30
+     - 1.69 / 1.69
+     - 1.08
+     - 1.60
+     - 1.44
+     - 0.85
+     - -1.7
+   * - tt
+     - 50
+     - 1.28 / 1.28
+     - 0.91
+     - 1.21
+     - 1.42
+     - 0.77
+     - -1.7
+   * - ss 85 °C
+     - 10
+     - 3.68 / 3.68
+     - 1.99
+     - 2.77
+     - 2.72
+     - 1.19
+     - -2.0
+   * - ss 85 °C
+     - 30
+     - 1.67 / 1.67
+     - 1.08
+     - 1.58
+     - 1.42
+     - 0.91
+     - -2.1
+   * - ss 85 °C
+     - 50
+     - 1.58 / 1.58
+     - 0.94
+     - 1.51
+     - 1.45
+     - 0.85
+     - -2.1
    * - ff -40 °C
      - 10
-     - 5.22 / 5.22
-     - 2.99
-     - 3.99
-     - 3.66
-     - 0.33
-     - -0.8
+     - 4.95 / 4.95
+     - 2.72
+     - 3.85
+     - 3.05
+     - 0.83
+     - -1.3
    * - ff -40 °C
      - 30
-     - 2.15 / 2.15
-     - 1.33
-     - 2.05
-     - 1.86
-     - 0.96
-     - -0.9
+     - 1.73 / 1.73
+     - 1.11
+     - 1.57
+     - 1.52
+     - 0.78
+     - -1.3
    * - ff -40 °C
      - 50
-     - 1.64 / 1.64
+     - 1.33 / 1.33
+     - 0.91
+     - 1.27
      - 1.12
-     - 1.58
-     - 1.83
-     - 0.86
-     - -0.9
+     - 0.70
+     - -1.3
 
-The row (at most 2 µs) is met at the three corners at 50 µA/V only. The worst
-figure is 5.22 µs at ff -40 °C and 10 µA/V, and 30 µA/V misses by 0.05 to
-0.15 µs. Both starts give the same figure within 0.01 µs, because no node
-keeps a state of its own from before the sleep. The cell draws about 1 fC from
-the VCON pin at each wake, against the 10 fC of the pin table, and the pin
-moves by about 0.01 mV. The first design drew 2.3 to 2.4 pC on the same
-testbench and moved the pin by 21 to 23 mV (one run at tt and 10 µA/V, with
-the g5 node mapped onto IBIAS in a scratch copy of the testbench).
+The row (at most 2 µs) is met at the three corners at 30 and 50 µA/V and missed
+at 10 µA/V, where the worst figure is 4.95 µs at ff -40 °C. Both starts give
+the same figure within 0.01 µs, because no node keeps a state of its own from
+before the sleep. The cell draws 1.3 to 2.1 fC from the VCON pin at each wake,
+against the 10 fC of the pin table, and the pin moves by about 0.02 mV. The
+first design drew 2.3 to 2.4 pC on the same testbench and moved the pin by 21
+to 23 mV (one run at tt and 10 µA/V, with the g5 node mapped onto IBIAS in a
+scratch copy of the testbench).
 
 At ff -40 °C and 10 µA/V, the slowest point, the terms of the budget compare
 as follows.
@@ -705,37 +705,37 @@ as follows.
      - Measured (µs)
    * - bias lines and the M3 gate buffer from their sleeping state
      - 0.4
-     - Io line 0.33. G3 first reaches VCON after about 0.7 µs, and then
-       follows the disturbances of X until 3.66.
+     - Io line 0.83. G3 first reaches VCON after about 0.5 µs, and then
+       follows the disturbances of X until 3.05.
    * - regulation loop to 1 % of Gm
      - 1.1
-     - V_X 3.99, Gm 5.22
+     - V_X 3.85, Gm 4.95
    * - output common mode within 10 mV
      - 0.3, in parallel
-     - 2.99
+     - 2.72
    * - reserve
      - 0.5
      -
 
 During the loop's settling Gm lags V_X. M2 carries I1 - I3, and while Y is
-still moving, M3 differs from Io by the current that charges C_Y. The output current is then off by C_Y dV_Y/dt even
-when V_X is within 1 %, because X is a low-impedance node (gds1 + gm3' near
-120 µA/V). Gm settles only when Y does. The common mode follows the same
-imbalance between the pMOS outputs and the nMOS mirror while NA charges, and
-the testbench's CMFB stand-in of 20 µA/V turns 0.2 µA of imbalance into
-10 mV.
+still moving, M3 differs from Io by the current that charges C_Y. The output
+current is then off by C_Y dV_Y/dt even when V_X is within 1 %, because X is a
+low-impedance node (gds1 + gm3' near 120 µA/V). Gm settles only when Y does.
+The common mode follows the same imbalance between the pMOS outputs and the
+nMOS mirror while NA charges, and the testbench's CMFB stand-in of 20 µA/V
+turns 0.2 µA of imbalance into 10 mV.
 
 Attempts on wake-up
 ~~~~~~~~~~~~~~~~~~~
 
 Attempts 1 to 4 ran on the first wake-up testbench, which connected the core
 as a resistor into 1 pF, held the sleeping outputs near VCM through bench
-resistors and drove VCON from an ideal source. Attempts 5 to 9 ran on the
+resistors and drove VCON from an ideal source. Attempts 5 to 10 ran on the
 short-circuit testbench above, attempts 5 to 7 and 9 on a scratch copy of it
 with the same sources, loads and starts and with the figures taken by a
 scratch script, each at the three corners unless a row says otherwise.
 Attempt 5 ran before the testbench used gear integration, so its figures
-carry the ringing of the trapezoidal rule. Only attempt 8 is kept.
+carry the ringing of the trapezoidal rule. Only attempt 10 is kept.
 
 .. list-table::
    :header-rows: 1
@@ -799,19 +799,28 @@ carry the ringing of the trapezoidal rule. Only attempt 8 is kept.
        gain at 10 µA/V falls to 174 to 179 kHz, and wake-up at 10 µA/V to
        6.50, 5.98 and 8.23 µs (2.07 to 2.58 µs at 30 and 50 µA/V). The core
        draws 97.6 µA at VCON_MAX at ff -40 °C.
-   * - 8 (kept)
+   * - 8
      - the loop of the first design with the sleeping states and buffers of
        attempt 6: Y pulled to VDD while asleep and no switch between M2 and X,
-       the M3 gate buffer with a 4-unit tail, the buffered Io diode with its
-       switches in the drains, the outputs held at VCM, the cascode nodes PA
-       and QA pulled to VDD
-     - see Results above
+       the M3 gate buffer with a 4-unit tail and a 4 / 1 µm input pair, the
+       buffered Io diode with its switches in the drains, the outputs held at
+       VCM, the cascode nodes PA and QA pulled to VDD
+     - a full ``make study`` run: wake-up of 4.39, 4.01 and 5.22 µs at
+       10 µA/V, 2.07, 2.05 and 2.15 µs at 30 µA/V and 1.91, 1.97 and 1.64 µs
+       at 50 µA/V (tt, ss 85 °C, ff -40 °C), every static row met, 87.5 µA
+       at VCON_MAX at ff -40 °C, and 39 to 52 mV of margin on the buffer's
+       tail at VCON_MAX
    * - 9
      - attempt 8 with a clamp on Y at wake (pfet_01v8_lvt 1 / 1 µm per side
        from Y to VSS, gate on VCM, n-well on Y, switched by PDB)
      - 2.53, 2.39 and 4.05 µs at 10 µA/V and 1.98, 1.98 and 2.02 µs at
        30 µA/V, with 1.9 to 3.8 nA of leakage into Y at the operating point
        (see Why the row stays open)
+   * - 10 (kept)
+     - attempt 8 with a 6-unit tail in the M3 gate buffer and an 8 / 1 µm
+       input pair, so that G3 rises faster and the tail keeps its margin at
+       VCON_MAX
+     - see Results above
 
 A follower between Y and the mirror gates removes the mirror capacitance from
 the loop node, but its own pole then joins the loop. The loop's crossover is
@@ -825,8 +834,8 @@ Why the row stays open
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The wake-up at 10 µA/V is limited by the regulation loop, whatever the other
-terms do. Three runs on scratch copies of the kept core at tt and 10 µA/V show
-it:
+terms do. Runs on scratch copies of the core of attempt 8 at tt and 10 µA/V
+show it:
 
 * Y held while asleep at 1.8, 1.3, 1.17 (its operating voltage) or 1.0 V by an
   ideal source gave 4.33 to 4.38 µs. While G3 is still low M3 is off, Io lifts
@@ -839,7 +848,7 @@ it:
   the difference of about 1 µA is all that discharges the 2.8 pF on Y.
 
 From a start near its operating point the loop still needs
-τ ln(ΔV_X0 / 0.01 V_X), and with the measured unity gain of 253 to 287 kHz
+τ ln(ΔV_X0 / 0.01 V_X), and with the measured unity gain of 256 to 293 kHz
 (τ of 0.55 to 0.63 µs) a full disturbance takes 2.5 to 2.9 µs, over the
 whole 2 µs row before any bias line has started. Every lever on τ is closed
 by another row:
@@ -850,9 +859,11 @@ by another row:
   problem to the follower's pole. The loop's crossover at the top of the range
   is four to six times that at the bottom, so the top's phase margin sets the
   compensation, and the bottom ends slower than with no follower.
-* More current in a follower, in the M3 gate buffer or in a sink at X costs
-  supply current at the top, where the core already draws 87.5 µA at
-  ff -40 °C with about 12 µA still to come for the CMFB and the bias core. The
+* More current in a follower or in a sink at X costs supply current at the
+  top, where the core already draws 89.5 µA at ff -40 °C with about 10 µA
+  still to come for the CMFB and the bias core. More current in the M3 gate
+  buffer brings G3 up sooner (attempt 10 took 1.9 µA more for that and met
+  the row at 30 µA/V), but the loop's own settling remains. The
   second review's scratch experiments with ideal sinks at X of 1 to 3 µA gave
   a loop of 379 to 523 kHz and 1.9 to 2.6 µs, at the cost of gm_high at
   ss 85 °C and 1.7 mV of offset sigma for 2 µA.
@@ -860,7 +871,7 @@ by another row:
   10 µA/V at every corner, and it is already at 1.4 µA against 2.06 µA for I1
   at ff -40 °C.
 
-A ninth attempt, not kept, clamped Y at wake instead of speeding the loop: a
+Attempt 9 clamped Y at wake instead of speeding the loop: a
 pfet_01v8_lvt of 1 / 1 µm per side from Y to VSS with its gate on VCM, its
 n-well on Y and a switch on PDB, which pulls Y from VDD to about VCM + \|V_T\|
 as soon as PD falls. It gave 2.53, 2.39 and 4.05 µs at 10 µA/V and 1.98, 1.98
@@ -873,9 +884,8 @@ the lvt device is higher, the clamp level moves up and the gain is lost. A
 clamp strong enough for 2 µs at 10 µA/V would leak tens of nanoamperes (24 nA
 at ss 85 °C for 1 / 0.5 µm), which the offset row cannot carry.
 
-The row therefore stays in ``signoff/pending`` with 5.22 µs at ff -40 °C and
-10 µA/V as its worst figure, met at 50 µA/V and missed by 0.05 to 0.15 µs at
-30 µA/V.
+The row therefore stays in ``signoff/pending`` with 4.95 µs at ff -40 °C and
+10 µA/V as its worst figure. It is met at 30 and 50 µA/V at every corner.
 
 Offset and bandwidth of the mirrors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -902,8 +912,8 @@ Open items
 * The wake-up row, as above.
 * The excess phase of the integrator at 4 MHz (a stretch row), by the bound
   above. The phase bench is not built yet.
-* The supply current of the core at VCON_MAX rose to 87.5 µA at ff -40 °C with
-  the M3 gate buffer and the Io follower, which leaves about 12 µA for the CMFB
+* The supply current of the core at VCON_MAX rose to 89.5 µA at ff -40 °C with
+  the M3 gate buffer and the Io follower, which leaves about 10 µA for the CMFB
   and the bias core of ``gm_cell``.
 * The sizing model's supply current leaves out the M3 gate buffer and the Io
   follower, so it now reads several microamperes low.

@@ -827,7 +827,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MBT
 W=0.66
 L=4
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -868,7 +868,7 @@ C {devices/lab_pin.sym} 520 540 0 1 {name=l155 lab=VDD}
 N 520 630 520 660 {lab=BS}
 C {devices/lab_pin.sym} 520 660 0 1 {name=l156 lab=BS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=MBA
-W=4
+W=8
 L=1
 nf=1
 mult=2
@@ -890,7 +890,7 @@ C {devices/lab_pin.sym} 720 540 0 1 {name=l159 lab=BT}
 N 720 630 720 660 {lab=BA}
 C {devices/lab_pin.sym} 720 660 0 1 {name=l160 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MBB
-W=4
+W=8
 L=1
 nf=1
 mult=2
