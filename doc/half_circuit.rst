@@ -733,9 +733,7 @@ as a resistor into 1 pF, held the sleeping outputs near VCM through bench
 resistors and drove VCON from an ideal source. Attempts 5 to 10 ran on the
 short-circuit testbench above, attempts 5 to 7 and 9 on a scratch copy of it
 with the same sources, loads and starts and with the figures taken by a
-scratch script, each at the three corners unless a row says otherwise.
-Attempt 5 ran before the testbench used gear integration, so its figures
-carry the ringing of the trapezoidal rule. Only attempt 10 is kept.
+scratch script, each at the three corners. Only attempt 10 is kept.
 
 .. list-table::
    :header-rows: 1
@@ -776,11 +774,12 @@ carry the ringing of the trapezoidal rule. Only attempt 10 is kept.
        to VDD and Y held at VCM while asleep. M3's gate from an OTA buffer,
        the Io line from a buffered diode, outputs held at VCM. Io sources cut
        at their sources, and every bias device on G5 sized like M5.
-     - at tt and 10 µA/V, 5.4 to 8.5 µs or not settled within 10 µs over six
-       variants of the compensation and the buffer's tail. G5 carried 6.6 pF
-       and took a 0.4 to 0.6 V kick when the source switches closed, Y was
-       kicked by the follower's gate-source capacitance as the gate line fell
-       from VDD, and Y ran up to VDD while G3 was still low.
+     - with 1 pF on Y and 1 pF on IBIAS, 6.26, 5.87 and 7.12 µs at 10 µA/V,
+       5.25 to 6.99 µs at 30 µA/V, and no settling within 10 µs at 50 µA/V.
+       G5 carried 6.6 pF and took a 0.4 to 0.6 V kick when the source
+       switches closed, Y was kicked by the follower's gate-source
+       capacitance as the gate line fell from VDD, and Y ran up to VDD while
+       G3 was still low.
    * - 6
      - attempt 5 with the Io switches in the drains, the buffer tail and
        follower bias from small devices (0.66 / 4 µm) on G5, 1 pF on Y, a
