@@ -848,7 +848,7 @@ show it:
 
 From a start near its operating point the loop still needs
 τ ln(ΔV_X0 / 0.01 V_X), and with the measured unity gain of 256 to 293 kHz
-(τ of 0.55 to 0.63 µs) a full disturbance takes 2.5 to 2.9 µs, over the
+(τ of 0.54 to 0.62 µs) a full disturbance takes 2.5 to 2.9 µs, over the
 whole 2 µs row before any bias line has started. Every lever on τ is closed
 by another row:
 
@@ -862,10 +862,10 @@ by another row:
   top, where the core already draws 89.5 µA at ff -40 °C with about 10 µA
   still to come for the CMFB and the bias core. More current in the M3 gate
   buffer brings G3 up sooner (attempt 10 took 1.9 µA more for that and met
-  the row at 30 µA/V), but the loop's own settling remains. The
-  second review's scratch experiments with ideal sinks at X of 1 to 3 µA gave
-  a loop of 379 to 523 kHz and 1.9 to 2.6 µs, at the cost of gm_high at
-  ss 85 °C and 1.7 mV of offset sigma for 2 µA.
+  the row at 30 µA/V), but the loop's own settling remains. The second
+  review's scratch experiments with ideal sinks at X of 1 to 3 µA gave a loop
+  of 379 to 523 kHz and 1.9 to 2.6 µs, at the cost of gm_high at ss 85 °C and
+  1.7 mV of offset sigma for 2 µA.
 * A larger Io raises gm3' against gds1, but Io must stay below I1 at
   10 µA/V at every corner, and it is already at 1.4 µA against 2.06 µA for I1
   at ff -40 °C.
