@@ -121,7 +121,7 @@ FIGURES = {
     "step": ("step_settle", "step_overshoot"),
     "step_resistor": ("resistor_settle", "resistor_overshoot"),
     "wakeup": ("t_wake", "t_wake_gm", "t_wake_cm", "t_wake_cold", "t_wake_sleep", "t_settle_vx", "t_settle_g3",
-               "t_settle_io", "q_vcon", "dv_vcon", "cm_error"),
+               "t_settle_io", "t_settle_vcpi", "t_settle_vcni", "q_vcon", "dv_vcon", "cm_error"),
 }
 
 
@@ -237,7 +237,9 @@ def report(summary, predicted, design, spread):
                    ("t_wake_cold", "wake-up, cold start (µs)", 1, ".2f"),
                    ("t_wake_sleep", "wake-up after a sleep (µs)", 1, ".2f"),
                    ("t_settle_vx", "V_X settling (µs)", 1, ".2f"), ("t_settle_g3", "G3 settling (µs)", 1, ".2f"),
-                   ("t_settle_io", "Io settling (µs)", 1, ".2f"), ("q_vcon", "charge from VCON (fC)", 1, ".1f"))
+                   ("t_settle_io", "Io settling (µs)", 1, ".2f"),
+                   ("t_settle_vcpi", "VCPI settling (µs)", 1, ".2f"), ("t_settle_vcni", "VCNI settling (µs)", 1, ".2f"),
+                   ("q_vcon", "charge from VCON (fC)", 1, ".1f"))
         rows = []
         for corner in corners:
             for target in sizing.TARGETS:

@@ -39,9 +39,10 @@ Findings
      - A (supply_current_off)
      - PD disconnects the M3 gate line from VCON and pulls it to VSS, or
        opens the drain of M3. Every branch is listed with its state under PD.
-     - ``benches/core/pd.sp`` in ``make study``: the core draws 0.4, 1.8 and
-       0.1 nA with PD asserted at VCON_MAX at tt, ss 85 °C and ff -40 °C, with
-       the M3 gate line pulled to VSS and every mirror and Io source cut (see
+     - ``benches/core/pd.sp`` in ``make study``: the core draws 0.7, 2.7 and
+       0.1 nA with PD asserted at VCON_MAX at tt, ss 85 °C and ff -40 °C. The
+       M3 gate buffer is off and its line pulled to VSS, and every mirror and
+       Io source is cut (see
        *Half-circuit study*, Power-down). The supply_current_off row of
        ``gm_cell`` is not built yet.
    * - 2

@@ -694,6 +694,12 @@ first design drew 2.3 to 2.4 pC on the same testbench and moved the pin by 21
 to 23 mV (one run at tt and 10 µA/V, with the g5 node mapped onto IBIAS in a
 scratch copy of the testbench).
 
+The cascode lines are printed beside these on the figures page against a strict
+1 mV band. VCPI settles within 0.01 µs. VCNI takes up to 1.96 µs at 10 µA/V. It
+is driven from the VCN source through a switch and is disturbed while the nMOS
+mirror settles under M12; the mechanism was not examined further. An error
+there reaches Gm only through the output conductance of the mirrors.
+
 At ff -40 °C and 10 µA/V, the slowest point, the terms of the budget compare
 as follows.
 
