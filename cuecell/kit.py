@@ -57,6 +57,6 @@ def to_dbu(parameter, value, grid=MANUFACTURING_GRID):
     if units % grid:
         raise ParameterError(
             parameter,
-            f"{value} um is not a multiple of {grid * DBU_UM:.3f} um; the generator centres the device "
-            "on its origin, so half of this size would fall off the manufacturing grid")
+            f"{value} um is not a multiple of {grid * DBU_UM:.3f} um; the kit generator rounds such a size "
+            "without a warning (W = 6.915 um is drawn 6.92 um wide), so the layout would not match the schematic")
     return units

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MODEL_PREFIX = "sky130_fd_pr__"
+MOS_MODELS = ("nfet", "pfet")
 XSCHEM_TIMEOUT = 120
 
 # the kit's manufacturing grid, so anything smaller was not written in µm
@@ -26,8 +27,8 @@ class Device:
     name: str
     model: str
     nets: tuple[str, ...]
-    w: float
-    l: float
+    w: float | None
+    l: float | None
     nf: int
     m: int
 
@@ -150,18 +151,22 @@ def _device(path: Path, number: int, tokens: list[str]) -> Device | None:
             raise NetlistError(f"{where}: {instance}: parameter {key} is given twice")
         parameters[key] = value
 
-    for key in ("w", "l", "m"):
-        if key not in parameters:
-            raise NetlistError(f"{where}: {instance}: no {key.upper()} parameter")
-    w = _size(where, instance, "W", parameters["w"])
-    l = _size(where, instance, "L", parameters["l"])
-    nf = _count(where, instance, "nf", parameters.get("nf", "1"))
-    m = _count(where, instance, "m", parameters["m"])
-    if "mult" in parameters and _count(where, instance, "mult", parameters["mult"]) != m:
-        raise NetlistError(f"{where}: {instance}: mult={parameters['mult']} differs from m={m}")
-
     if model.lower().startswith(MODEL_PREFIX):
         model = model[len(MODEL_PREFIX):]
+
+    # resistors give only L, bipolar devices neither
+    required = ("w", "l", "m") if kind == "M" or model.startswith(MOS_MODELS) else ("m",)
+    for key in required:
+        if key not in parameters:
+            raise NetlistError(f"{where}: {instance}: no {key.upper()} parameter")
+    w = _size(where, instance, "W", parameters["w"]) if "w" in parameters else None
+    l = _size(where, instance, "L", parameters["l"]) if "l" in parameters else None
+    nf = _count(where, instance, "nf", parameters.get("nf", "1"))
+    m = _count(where, instance, "m", parameters["m"])
+    for key in ("mult", "mf"):
+        if key in parameters and _count(where, instance, key, parameters[key]) != m:
+            raise NetlistError(f"{where}: {instance}: {key}={parameters[key]} differs from m={m}")
+
     return Device(name=name, model=model, nets=tuple(positional[1:-1]), w=w, l=l, nf=nf, m=m)
 
 

@@ -39,9 +39,10 @@ with ``nf 1`` and ``guard 0``.
    * - ``rail``
      - the net of every dummy terminal and of the body taps
 
-The 0.01 µm rule comes from the generator, which centres each device on its
-origin. A size that is an odd multiple of 0.005 µm would put the device edges
-half a grid step off.
+The 0.01 µm rule comes from the generator. Given a size that is an odd
+multiple of 0.005 µm, it draws the device rounded to 0.01 µm and says nothing,
+so a W of 6.915 µm and an L of 1.005 µm were drawn exactly like 6.92 µm and
+1.01 µm, and the layout would no longer match its schematic.
 
 Dummies are placed at both ends of every row and, for a two-dimensional
 pattern, as a full row above and below. Rows alternate in orientation. An

@@ -38,6 +38,16 @@ def test_mosfet_lines_are_kept_and_other_elements_skipped():
     assert devices["M9"] == Device("M9", "pfet_behavioural", ("YB", "YB", "VDD", "VDD"), 2.5, 1.0, 1, 3)
 
 
+def test_passive_and_bipolar_devices_keep_the_sizes_they_give():
+    devices = read_devices(CASES / "pairs.spice", "demo_passive")
+
+    assert devices == {
+        "R1": Device("R1", "res_high_po_0p35", ("A", "C", "VSS"), None, 20.0, 1, 4),
+        "C1": Device("C1", "cap_mim_m3_1", ("A", "VSS"), 10.0, 12.5, 1, 2),
+        "Q1": Device("Q1", "pnp_05v5_W0p68L0p68", ("VSS", "VSS", "B"), None, None, 1, 8),
+    }
+
+
 @pytest.mark.parametrize(
     ("name", "cell", "message"),
     [
@@ -51,7 +61,9 @@ def test_mosfet_lines_are_kept_and_other_elements_skipped():
         ("bad_values.spice", "expression", r":10: XM1: W='2\*0\.5' is not"),
         ("bad_values.spice", "fraction", r":14: XM1: m=2\.5 is not a whole number"),
         ("bad_values.spice", "mult_differs", r":18: XM1: mult=1 differs from m=2"),
-        ("bad_values.spice", "no_ends", r":21: \.subckt no_ends has no \.ends"),
+        ("bad_values.spice", "mf_differs", r":22: XC1: mf=2 differs from m=1"),
+        ("bad_values.spice", "resistor_no_m", r":26: XR1: no M parameter"),
+        ("bad_values.spice", "no_ends", r":29: \.subckt no_ends has no \.ends"),
     ],
 )
 def test_unreadable_netlists_raise(name, cell, message):

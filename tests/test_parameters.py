@@ -57,9 +57,9 @@ def test_size_off_manufacturing_grid_fails(parameter):
 
 
 @pytest.mark.parametrize("parameter", ["w", "l"])
-def test_odd_grid_size_fails_because_generator_centres_the_device(parameter):
+def test_odd_grid_size_fails_because_the_generator_rounds_it(parameter):
     error = refused(parameter, make_pair, **{parameter: 1.005})
-    assert "generator centres the device" in str(error)
+    assert "rounds such a size without a warning" in str(error)
 
 
 @pytest.mark.parametrize("value", ["wide", None, float("nan"), float("inf")])
