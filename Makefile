@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
-CELLS := gm_input_pair gm_regulator_pair
+CELLS := gm_input_pair gm_regulator_pair gm_pmos_mirror gm_nmos_mirror gm_io_sources
 SCHEMATICS := $(CELLS) gm_core
 SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
 CONFIGS := signoff/primitives.toml
@@ -14,6 +14,9 @@ layouts: $(foreach cell,$(CELLS),build/layout/$(cell)/$(cell).gds)
 
 build/xschem/%.spice: design/gm_cell/%.sch design/gm_cell/%.sym design/gm_cell/xschemrc
 	$(PYTHON) -m cuecell netlist $< build/xschem
+
+# the core netlist holds a copy of every subcell
+build/xschem/gm_core.spice: $(foreach cell,$(CELLS),design/gm_cell/$(cell).sch design/gm_cell/$(cell).sym)
 
 define layout_rule
 build/layout/$(1)/$(1).gds: build/xschem/$(1).spice $(SOURCES)

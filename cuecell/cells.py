@@ -4,6 +4,7 @@ from pathlib import Path
 from .guard_ring import GuardRing
 from .kit import DBU_UM, ParameterError
 from .magic import TclScript
+from .mirror import CascodeMirror
 from .pair import CommonCentroidPair, Terminals
 
 RING_CLEARANCE = 80
@@ -38,16 +39,58 @@ def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
 
     script = TclScript(cell)
     pair.draw(script)
-    x1, y1, x2, y2 = pair.bbox
-    box = tuple((value + offset) * DBU_UM for value, offset in
-                zip(pair.bbox, (-RING_CLEARANCE, -RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE)))
-    ring = GuardRing(box, "p" if pair.mos.polarity == "n" else "n", rail, enclose=pair.bbox)
-    ring.draw(script)
-    for track in pair.tracks[rail]:
-        ring.strap(script, track)
+    ring_around(script, pair, rail)
     pair.label(script, ports)
     declaration = {"cell": cell, "sets": pair.matched_sets(set_name)}
     return script, declaration
+
+
+def mirror_in_ring(cell, devices, ports, members, cascodes, rail, set_names, pattern=None):
+    """A cascode mirror of schematic devices inside a guard ring tied to its rail."""
+    def unit_of(names, parameter):
+        chosen = []
+        for name in names:
+            if name not in devices:
+                raise ParameterError(parameter, f"{cell} has no device {name} in its schematic")
+            chosen.append(devices[name])
+        first = chosen[0]
+        for device in chosen:
+            if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
+                raise ParameterError(parameter, f"{device.name} is not the same unit as {first.name}")
+            if device.nf != 1:
+                raise ParameterError(parameter, f"{device.name} has nf={device.nf}; draw units with nf=1")
+            if len(device.nets) != 4 or device.nets[3] != rail:
+                raise ParameterError(parameter, f"the body of {device.name} is not on the rail {rail}")
+        return chosen, (first.model, first.w, first.l)
+
+    def terminals(device):
+        return Terminals(device.name, device.nets[0], device.nets[1], device.nets[2])
+
+    mirror_devices, unit = unit_of(list(members.values()), "members")
+    chosen = dict(zip(members, mirror_devices))
+    cascode_devices, cascode_unit = unit_of(list(cascodes.values()), "cascodes") if cascodes else ([], unit)
+    for (letter, name), device in zip(cascodes.items(), cascode_devices):
+        if letter not in chosen or device.m != chosen[letter].m:
+            raise ParameterError("cascodes", f"{name} must have as many units as the member it cascodes")
+
+    mirror = CascodeMirror(
+        unit, cascode_unit, [(letter, terminals(device), device.m) for letter, device in chosen.items()],
+        {letter: terminals(device) for letter, device in zip(cascodes, cascode_devices)}, rail, pattern)
+    script = TclScript(cell)
+    mirror.draw(script)
+    ring_around(script, mirror, rail)
+    mirror.label(script, ports)
+    declaration = {"cell": cell, "sets": mirror.matched_sets(*set_names)}
+    return script, declaration
+
+
+def ring_around(script, array, rail):
+    box = tuple((value + offset) * DBU_UM for value, offset in
+                zip(array.bbox, (-RING_CLEARANCE, -RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE)))
+    ring = GuardRing(box, "p" if array.mos.polarity == "n" else "n", rail, enclose=array.bbox)
+    ring.draw(script)
+    for track in array.tracks[rail]:
+        ring.strap(script, track)
 
 
 def write_declaration(declaration, path):

@@ -18,8 +18,8 @@ class LoopError(spice.SpiceError):
     pass
 
 
-def break_loop(text, cell="gm_core", gates=("M2A", "M4A", "M9A"), net="YA", split="YGA"):
-    """Move the gates of the named devices from net to split and add both nets as ports of cell."""
+def break_loop(text, cell="gm_core", gates=("XPA",), net="YA", split="YGA"):
+    """Move the gates of the named devices, or the pins of the named subcells, from net to split."""
     lines = text.splitlines(keepends=True)
     statements = _statements(lines)
     head, body = _cell(statements, cell)
@@ -40,7 +40,7 @@ def break_loop(text, cell="gm_core", gates=("M2A", "M4A", "M9A"), net="YA", spli
         wanted[gate.lower()] = gate
     found = {}
     for tokens in body:
-        name = _device_name(tokens)
+        name = _device_name(tokens) or _instance_name(tokens)
         if name is None or name.lower() not in wanted:
             continue
         if name.lower() in found:
@@ -52,6 +52,12 @@ def break_loop(text, cell="gm_core", gates=("M2A", "M4A", "M9A"), net="YA", spli
         if folded not in found:
             raise NetlistError(f".subckt {cell}: no device {gate}")
         tokens = found[folded]
+        if _device_name(tokens) is None:
+            pins = [token for token in tokens[1:-1] if token[3].lower() == net.lower()]
+            if len(pins) != 1:
+                raise NetlistError(f".subckt {cell}: subcell {gate} has {len(pins)} pins on {net}, not one")
+            edits.append((pins[0], split))
+            continue
         if tokens[2][3].lower() != net.lower():
             raise NetlistError(f".subckt {cell}: {gate} has its gate on {tokens[2][3]}, not on {net}")
         edits.append((tokens[2], split))
@@ -126,6 +132,13 @@ def _device_name(tokens):
         return instance
     if kind == "x" and len(tokens) >= 6 and tokens[-1][3].lower().startswith(MODEL_PREFIX):
         return instance[1:]
+    return None
+
+
+def _instance_name(tokens):
+    instance = tokens[0][3]
+    if instance[0].lower() == "x" and len(tokens) >= 2:
+        return instance
     return None
 
 

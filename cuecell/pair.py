@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from fractions import Fraction
 
-from .kit import DEVICE_GRID, ParameterError, mos, to_dbu
+from .kit import DBU_UM, DEVICE_GRID, Mos, ParameterError, mos, to_dbu
 
 # routing in dbu (5 nm)
 STRIP = 46
@@ -28,6 +28,22 @@ class Terminals:
     drain: str
     gate: str
     source: str
+
+
+@dataclass(frozen=True)
+class Row:
+    mos: Mos
+    w: int
+    l: int
+    cells: tuple
+
+    @property
+    def w_um(self):
+        return round(self.w * DBU_UM, 3)
+
+    @property
+    def l_um(self):
+        return round(self.l * DBU_UM, 3)
 
 
 class CommonCentroidPair:
@@ -93,135 +109,10 @@ class CommonCentroidPair:
 
     def draw(self, script):
         """Emit the array into the script's top cell and return each net's track rectangles."""
-        kind = self.mos
-        half_l = self.l // 2
-        half_w = self.w // 2
-        pitch = self.l + 2 * DIFF_EXTENSION + DIFF_GAP
-        rows = self.grid()
-        columns = len(rows[0])
-        strip_x = half_l + STRIP_OFFSET
-        left_edge = -(half_l + DIFF_EXTENSION)
-        right_edge = (columns - 1) * pitch + half_l + DIFF_EXTENSION
-        jumper_left = left_edge - MARGIN - VIA // 2
-        jumper_right = right_edge + MARGIN + VIA // 2
-        unit = script.unit(kind.gencell, {
-            "w": self.w_um, "l": self.l_um, "nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1})
-        painted = []
-
-        def paint(layer, rect):
-            script.paint(layer, rect)
-            painted.append((layer, rect))
-
-        def stack(nets, top):
-            centres = {net: top - MARGIN - TRACK // 2 - index * TRACK_PITCH for index, net in enumerate(nets)}
-            return centres, top - MARGIN - len(nets) * TRACK_PITCH + (TRACK_PITCH - TRACK)
-
-        # vertical plan, top down
-        tracks = []
-        strips = []
-        taps = []
-        y = 0
-        for index, row in enumerate(rows):
-            flipped = index % 2 == 1
-            cells = [self.terminals(letter) for letter in row]
-            signal_sd = sorted({net for cell in cells for net in (cell.drain, cell.source)} - {self.rail})
-            signal_gates = sorted({cell.gate for cell in cells} - {self.rail})
-
-            if not flipped:
-                sd, y = stack(signal_sd + [self.rail], y)
-                channel_top = y - MARGIN
-                channel_bottom = channel_top - self.w
-                gates, y = stack(signal_gates + [self.rail], channel_bottom - kind.pad_far)
-                origin = channel_bottom - kind.channel_centre + half_w
-                sd_end, gate_end = channel_top, channel_bottom - kind.pad_near
-            else:
-                gates, y = stack([self.rail] + signal_gates, y)
-                channel_top = y - MARGIN - kind.pad_far
-                channel_bottom = channel_top - self.w
-                sd, y = stack(signal_sd + [self.rail], channel_bottom)
-                origin = channel_top + kind.channel_centre - half_w
-                sd_end, gate_end = channel_bottom, channel_top + kind.pad_near
-
-            for net, centre in list(sd.items()) + list(gates.items()):
-                tracks.append((net, centre))
-            for column, cell in enumerate(cells):
-                x = column * pitch
-                script.place(unit, x, origin, flipped)
-                strips.append((x - strip_x, sd_end, sd[cell.source]))
-                strips.append((x + strip_x, sd_end, sd[cell.drain]))
-                strips.append((x, gate_end, gates[cell.gate]))
-
-            # tap strip under every downward gate channel
-            if not flipped:
-                top = y - MARGIN
-                taps.append((top - TAP, top, gates[self.rail]))
-                y = top - TAP
-
-        # units' source, drain and gate strips with a via at their track
-        for x, end, centre in strips:
-            if centre < end:
-                paint("metal1", (x - STRIP // 2, centre - VIA_PAD // 2, x + STRIP // 2, end + 10))
-            else:
-                paint("metal1", (x - STRIP // 2, end - 10, x + STRIP // 2, centre + VIA_PAD // 2))
-            self.via(paint, x, centre)
-
-        # connector columns for nets with several tracks
-        by_net = {}
-        for net, centre in tracks:
-            by_net.setdefault(net, []).append(centre)
-        shared = [self.rail] + sorted(net for net, centres in by_net.items()
-                                      if len(centres) > 1 and net != self.rail)
-        column_x = {net: jumper_right + (index + 1) * TRACK_PITCH for index, net in enumerate(shared)}
-        for net, x in column_x.items():
-            centres = by_net[net]
-            paint("metal1", (x - VIA // 2, min(centres) - VIA_PAD // 2, x + VIA // 2, max(centres) + VIA_PAD // 2))
-            for centre in centres:
-                self.via(paint, x, centre)
-
-        # tracks
-        result = {}
-        inner_left = -strip_x - VIA // 2 - MARGIN
-        for net, centre in tracks:
-            left = jumper_left - VIA // 2 - MARGIN if net == self.rail else inner_left
-            if net in column_x:
-                right = column_x[net] + VIA // 2 + MARGIN
-            else:
-                right = (columns - 1) * pitch + strip_x + VIA // 2 + MARGIN
-            rect = (left, centre - TRACK // 2, right, centre + TRACK // 2)
-            paint("metal2", rect)
-            result.setdefault(net, []).append(rect)
-
-        # body taps, tied to the rail tracks next to them
-        tap, contact = ("psubdiff", "psubdiffcont") if kind.polarity == "n" else ("nsubdiff", "nsubdiffcont")
-        for bottom, top, rail_centre in taps:
-            left, right = jumper_left - VIA // 2, jumper_right + VIA // 2
-            middle = (bottom + top) // 2
-            paint(tap, (left, bottom, right, top))
-            paint("locali", (left, bottom, right, top))
-            paint(contact, (left + TAP_CONTACT_STOP, middle - TAP_CONTACT // 2,
-                            right - TAP_CONTACT_STOP, middle + TAP_CONTACT // 2))
-            below = [centre for net, centre in tracks
-                     if net == self.rail and bottom - MARGIN - TRACK < centre < bottom]
-            jumper_bottom = below[0] - VIA_PAD // 2 if below else middle - MCON_PAD // 2
-            for x in (jumper_left, jumper_right):
-                paint("viali", (x - MCON // 2, middle - MCON // 2, x + MCON // 2, middle + MCON // 2))
-                paint("metal1", (x - VIA // 2, jumper_bottom, x + VIA // 2, rail_centre + VIA_PAD // 2))
-                for centre in [rail_centre] + below:
-                    self.via(paint, x, centre)
-
-        box = bounding_box([rect for _, rect in painted])
-        if kind.polarity == "p":
-            x1, y1, x2, y2 = box
-            well = (x1 - NWELL_ENCLOSURE, y1 - NWELL_ENCLOSURE, x2 + NWELL_ENCLOSURE, y2 + NWELL_ENCLOSURE)
-            paint("nwell", well)
-        self.bbox = bounding_box([rect for _, rect in painted] + [(left_edge, y, right_edge, 0)])
-        self.tracks = result
-        return result
-
-    @staticmethod
-    def via(paint, x, y):
-        paint("metal1", (x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2))
-        paint("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+        rows = [Row(self.mos, self.w, self.l, tuple(self.terminals(letter) for letter in row))
+                for row in self.grid()]
+        self.tracks, self.bbox = draw_rows(script, rows, self.rail)
+        return self.tracks
 
     def label(self, script, order):
         """Label each net on its first track, with ports numbered in the given order."""
@@ -230,6 +121,142 @@ class CommonCentroidPair:
             raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this array")
         for index, net in enumerate(order, start=1):
             script.port(net, "metal2", self.tracks[net][0], index)
+
+
+def draw_rows(script, rows, rail):
+    """Draw rows of units of one polarity in common columns and return (tracks by net, bounding box)."""
+    columns = len(rows[0].cells)
+    if any(len(row.cells) != columns for row in rows):
+        raise ParameterError("rows", "rows of one array must have the same number of units")
+    if len({row.mos.polarity for row in rows}) != 1:
+        raise ParameterError("rows", "rows of one array must be of one polarity")
+    polarity = rows[0].mos.polarity
+    longest = max(row.l for row in rows)
+    half_l = longest // 2
+    pitch = longest + 2 * DIFF_EXTENSION + DIFF_GAP
+    strip_x = half_l + STRIP_OFFSET
+    left_edge = -(half_l + DIFF_EXTENSION)
+    right_edge = (columns - 1) * pitch + half_l + DIFF_EXTENSION
+    jumper_left = left_edge - MARGIN - VIA // 2
+    jumper_right = right_edge + MARGIN + VIA // 2
+    painted = []
+
+    def paint(layer, rect):
+        script.paint(layer, rect)
+        painted.append((layer, rect))
+
+    def stack(nets, top):
+        centres = {net: top - MARGIN - TRACK // 2 - index * TRACK_PITCH for index, net in enumerate(nets)}
+        return centres, top - MARGIN - len(nets) * TRACK_PITCH + (TRACK_PITCH - TRACK)
+
+    # vertical plan, top down
+    tracks = []
+    strips = []
+    taps = []
+    y = 0
+    for index, row in enumerate(rows):
+        kind = row.mos
+        half_w = row.w // 2
+        row_strip_x = row.l // 2 + STRIP_OFFSET
+        unit = script.unit(kind.gencell, {
+            "w": row.w_um, "l": row.l_um, "nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1})
+        flipped = index % 2 == 1
+        cells = row.cells
+        signal_sd = sorted({net for cell in cells for net in (cell.drain, cell.source)} - {rail})
+        signal_gates = sorted({cell.gate for cell in cells} - {rail})
+
+        if not flipped:
+            sd, y = stack(signal_sd + [rail], y)
+            channel_top = y - MARGIN
+            channel_bottom = channel_top - row.w
+            gates, y = stack(signal_gates + [rail], channel_bottom - kind.pad_far)
+            origin = channel_bottom - kind.channel_centre + half_w
+            sd_end, gate_end = channel_top, channel_bottom - kind.pad_near
+        else:
+            gates, y = stack([rail] + signal_gates, y)
+            channel_top = y - MARGIN - kind.pad_far
+            channel_bottom = channel_top - row.w
+            sd, y = stack(signal_sd + [rail], channel_bottom)
+            origin = channel_top + kind.channel_centre - half_w
+            sd_end, gate_end = channel_bottom, channel_top + kind.pad_near
+
+        for net, centre in list(sd.items()) + list(gates.items()):
+            tracks.append((net, centre))
+        for column, cell in enumerate(cells):
+            x = column * pitch
+            script.place(unit, x, origin, flipped)
+            strips.append((x - row_strip_x, sd_end, sd[cell.source]))
+            strips.append((x + row_strip_x, sd_end, sd[cell.drain]))
+            strips.append((x, gate_end, gates[cell.gate]))
+
+        # tap strip under every downward gate channel
+        if not flipped:
+            top = y - MARGIN
+            taps.append((top - TAP, top, gates[rail]))
+            y = top - TAP
+
+    # units' source, drain and gate strips with a via at their track
+    for x, end, centre in strips:
+        if centre < end:
+            paint("metal1", (x - STRIP // 2, centre - VIA_PAD // 2, x + STRIP // 2, end + 10))
+        else:
+            paint("metal1", (x - STRIP // 2, end - 10, x + STRIP // 2, centre + VIA_PAD // 2))
+        via(paint, x, centre)
+
+    # connector columns for nets with several tracks
+    by_net = {}
+    for net, centre in tracks:
+        by_net.setdefault(net, []).append(centre)
+    shared = [rail] + sorted(net for net, centres in by_net.items() if len(centres) > 1 and net != rail)
+    column_x = {net: jumper_right + (index + 1) * TRACK_PITCH for index, net in enumerate(shared)}
+    for net, x in column_x.items():
+        centres = by_net[net]
+        paint("metal1", (x - VIA // 2, min(centres) - VIA_PAD // 2, x + VIA // 2, max(centres) + VIA_PAD // 2))
+        for centre in centres:
+            via(paint, x, centre)
+
+    # tracks
+    result = {}
+    inner_left = -strip_x - VIA // 2 - MARGIN
+    for net, centre in tracks:
+        left = jumper_left - VIA // 2 - MARGIN if net == rail else inner_left
+        if net in column_x:
+            right = column_x[net] + VIA // 2 + MARGIN
+        else:
+            right = (columns - 1) * pitch + strip_x + VIA // 2 + MARGIN
+        rect = (left, centre - TRACK // 2, right, centre + TRACK // 2)
+        paint("metal2", rect)
+        result.setdefault(net, []).append(rect)
+
+    # body taps, tied to the rail tracks next to them
+    tap, contact = ("psubdiff", "psubdiffcont") if polarity == "n" else ("nsubdiff", "nsubdiffcont")
+    for bottom, top, rail_centre in taps:
+        left, right = jumper_left - VIA // 2, jumper_right + VIA // 2
+        middle = (bottom + top) // 2
+        paint(tap, (left, bottom, right, top))
+        paint("locali", (left, bottom, right, top))
+        paint(contact, (left + TAP_CONTACT_STOP, middle - TAP_CONTACT // 2,
+                        right - TAP_CONTACT_STOP, middle + TAP_CONTACT // 2))
+        below = [centre for net, centre in tracks
+                 if net == rail and bottom - MARGIN - TRACK < centre < bottom]
+        jumper_bottom = below[0] - VIA_PAD // 2 if below else middle - MCON_PAD // 2
+        for x in (jumper_left, jumper_right):
+            paint("viali", (x - MCON // 2, middle - MCON // 2, x + MCON // 2, middle + MCON // 2))
+            paint("metal1", (x - VIA // 2, jumper_bottom, x + VIA // 2, rail_centre + VIA_PAD // 2))
+            for centre in [rail_centre] + below:
+                via(paint, x, centre)
+
+    box = bounding_box([rect for _, rect in painted])
+    if polarity == "p":
+        x1, y1, x2, y2 = box
+        well = (x1 - NWELL_ENCLOSURE, y1 - NWELL_ENCLOSURE, x2 + NWELL_ENCLOSURE, y2 + NWELL_ENCLOSURE)
+        paint("nwell", well)
+    return result, bounding_box([rect for _, rect in painted] + [(left_edge, y, right_edge, 0)])
+
+
+def via(paint, x, y):
+    paint("metal1", (x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2))
+    paint("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
 
 
 def bounding_box(rects):

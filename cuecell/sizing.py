@@ -66,10 +66,10 @@ class Design:
         return self.ibias * self.m5.m / self.m5r.m
 
 
-def read_design(core_netlist, pair_netlists, parameters):
+def read_design(core_netlist, subcell_netlists, parameters):
     """Sizes from the xschem netlists and the operating values from the parameter file."""
     devices = read_devices(core_netlist, "gm_core")
-    for path, cell in pair_netlists:
+    for path, cell in subcell_netlists:
         devices.update(read_devices(path, cell))
     values = read_parameters(parameters)
 
@@ -79,13 +79,13 @@ def read_design(core_netlist, pair_netlists, parameters):
         device = devices[name]
         return Unit(device.model, device.w, device.l, device.m)
 
-    for a, b in (("M2A", "M2B"), ("M4A", "M4B"), ("M9A", "M9B"), ("M10A", "M10B"), ("M11A", "M11B"),
-                 ("M5A", "M5B"), ("M1A", "M1B"), ("M3A", "M3B")):
+    # the output mirrors are one cell placed on each side, so only the pairs can differ
+    for a, b in (("M5A", "M5B"), ("M1A", "M1B"), ("M3A", "M3B")):
         if unit(a) != unit(b):
             raise SizingError(f"{a} and {b} differ")
     try:
-        return Design(unit("M1A"), unit("M3A"), unit("M2A"), unit("M4A"), unit("M9A"), unit("M10A"),
-                      unit("M11A"), unit("M5A"), unit("M5R"), values["vcm"], values["ibias"],
+        return Design(unit("M1A"), unit("M3A"), unit("M2"), unit("M4"), unit("M9"), unit("M10"),
+                      unit("M11"), unit("M5A"), unit("M5R"), values["vcm"], values["ibias"],
                       values["vcon_min"], values["vcon_max"])
     except KeyError as missing:
         raise SizingError(f"{parameters} has no .param {missing.args[0]}") from None

@@ -10,8 +10,8 @@ from . import loop, sizing, spice, wake
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "xschem" / "gm_core.spice"
-PAIRS = [(ROOT / "build" / "xschem" / "gm_input_pair.spice", "gm_input_pair"),
-         (ROOT / "build" / "xschem" / "gm_regulator_pair.spice", "gm_regulator_pair")]
+SUBCELLS = [(ROOT / "build" / "xschem" / f"{cell}.spice", cell) for cell in (
+    "gm_input_pair", "gm_regulator_pair", "gm_pmos_mirror", "gm_nmos_mirror", "gm_io_sources")]
 PARAMETERS = ROOT / "design" / "gm_cell" / "params.spice"
 BENCHES = ROOT / "benches" / "core"
 SAMPLES = 40
@@ -153,7 +153,7 @@ def prediction_summary(prediction):
 
 
 def predict(folder, core=CORE):
-    design = sizing.read_design(core, PAIRS, PARAMETERS)
+    design = sizing.read_design(core, SUBCELLS, PARAMETERS)
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=4) as pool:
         characterised = {corner: pool.submit(sizing.characterise, design, spice.CORNERS[corner],

@@ -83,6 +83,56 @@ on every side.
 ``strap`` extends a metal2 track to the left side of the ring and drops a via
 there, which is how a cell ties its pair's rail to the ring.
 
+Cascode mirror
+--------------
+
+``CascodeMirror(unit, cascode_unit, members, cascodes, rail, pattern=None)``
+places a reference and its outputs in one row and each member's cascode
+directly beside it in a second row, so that every cascode shares the centroid
+of the unit it sits on. ``unit`` and ``cascode_unit`` are ``(device, w, l)``
+and are checked as the pair's sizes are. The two rows may differ in W, L and
+device but not in polarity. Units take a common column pitch set by the longer
+L, and a dummy closes both ends of both rows. A member without a cascode (M2
+of the pMOS mirror, whose drain is X) gets a dummy cascode over each of its
+units, so the second row sees the same neighbours everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rule
+   * - ``members``
+     - ``(letter, Terminals, units)`` for the reference first and then each
+       output, all on one gate net, each with a drain of its own off the rail,
+       and each output a whole multiple of the reference's units
+   * - ``cascodes``
+     - a member letter to the ``Terminals`` of its cascode, whose source must
+       be that member's drain and whose drain must be its own
+   * - ``pattern``
+     - one row (no ``/``) with the members' unit counts and a common centroid,
+       or none for the mirror-symmetric row the class chooses
+   * - ``rail``
+     - the net of every dummy terminal, the bodies and the guard ring
+
+Without a pattern, the row is built from its middle outwards, taking in turn
+the member with the largest share of its units still to place. A member with
+an odd count takes the middle unit, so a row can hold only one such member and
+a ratio such as 1:3 is refused. The row for 2:2:2 is ``ABCCBA`` and for 1:8 is
+``BBBBABBBB``.
+
+The mirror declares two matched sets. The members are told apart by the drain.
+The cascodes form a second set when there are two or more of them, and they
+must then share a gate.
+
+The units are routed as the pair's are. The first row is upright, with source
+and drain tracks above it and gate tracks below, and the cascode row is
+mirrored under it, so the two gate channels meet with a tap strip between them.
+A net that appears in both rows (the drain of an output and the source of its
+cascode) is joined by a metal1 column at the right of the array.
+``cuecell.cells.mirror_in_ring`` reads the members and cascodes from the
+schematic netlist, checks that every cascode has as many units as its member,
+and puts the array in a guard ring on the rail.
+
 Cells of gm_cell
 ----------------
 

@@ -148,7 +148,8 @@ def build(cell, netlist_dir, out):
     return out / f"{cell}.gds"
 
 
-@pytest.mark.parametrize("cell", ["gm_input_pair", "gm_regulator_pair"])
+@pytest.mark.parametrize("cell", ["gm_input_pair", "gm_regulator_pair", "gm_pmos_mirror", "gm_nmos_mirror",
+                                  "gm_io_sources"])
 def test_cell_builds_twice_the_same(cell, tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     netlists = tmp_path / "xschem"

@@ -32,7 +32,7 @@ def simulate(bench, reference, folder, target=30, **values):
 def test_break_loop_moves_only_the_named_gates(tmp_path):
     text = (CASES / "regulation.spice").read_text()
     broken = tmp_path / "broken.spice"
-    broken.write_text(loop.break_loop(text, cell="demo_core"))
+    broken.write_text(loop.break_loop(text, cell="demo_core", gates=("M2A", "M4A", "M9A")))
 
     assert ports(broken, "demo_core") == ("INP", "INN", "OUTP", "OUTN", "VCON", "IBIAS", "PD", "VDD", "VSS",
                                           "YA", "YGA")
@@ -52,6 +52,28 @@ def test_break_loop_moves_only_the_named_gates(tmp_path):
                                                                        "demo_regulator_pair")
 
 
+def test_break_loop_moves_the_pin_of_a_subcell(tmp_path):
+    text = (CASES / "regulation.spice").read_text()
+    broken = tmp_path / "broken.spice"
+    broken.write_text(loop.break_loop(text, cell="demo_split_core", gates=("XPA",)))
+
+    assert ports(broken, "demo_split_core") == ("INP", "INN", "XA", "VDD", "VSS", "YA", "YGA")
+    changed = [line for line in broken.read_text().splitlines() if line not in text.splitlines()]
+    assert changed == [".subckt demo_split_core INP INN XA VDD VSS YA YGA",
+                       "XPA YGA VCP XA PA OUTP VDD demo_mirror"]
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"gates": ("XPB",)}, "subcell XPB has 0 pins on YA, not one"),
+    ({"gates": ("XTWICE",)}, "subcell XTWICE has 2 pins on YA, not one"),
+    ({"gates": ("XPA", "XPA")}, "device XPA is named twice"),
+])
+def test_break_loop_refuses_a_subcell_without_one_pin_on_the_net(options, message):
+    text = (CASES / "regulation.spice").read_text()
+    with pytest.raises(NetlistError, match=message):
+        loop.break_loop(text, **{"cell": "demo_split_core", **options})
+
+
 @pytest.mark.parametrize("options, message", [
     ({"gates": ("M2A", "M8A")}, "no device M8A"),
     ({"cell": "demo_missing"}, r"no \.subckt demo_missing"),
@@ -66,7 +88,7 @@ def test_break_loop_moves_only_the_named_gates(tmp_path):
 def test_break_loop_refuses(options, message):
     text = (CASES / "regulation.spice").read_text()
     with pytest.raises(NetlistError, match=message):
-        loop.break_loop(text, **{"cell": "demo_core", **options})
+        loop.break_loop(text, **{"cell": "demo_core", "gates": ("M2A", "M4A", "M9A"), **options})
 
 
 @pytest.mark.parametrize("text, message", [

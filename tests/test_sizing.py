@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "gm_cell"
 PARAMETERS = DESIGN / "params.spice"
 OFFSET_BENCH = ROOT / "benches" / "core" / "offset.sp"
-PAIRS = ("gm_input_pair", "gm_regulator_pair")
+SUBCELLS = ("gm_input_pair", "gm_regulator_pair", "gm_pmos_mirror", "gm_nmos_mirror", "gm_io_sources")
 
 
 def characterise_all(design, folder):
@@ -37,14 +37,14 @@ def sizing_error(design, characterisations):
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xschem")
-    for cell in PAIRS:
+    for cell in SUBCELLS:
         netlist(DESIGN / f"{cell}.sch", folder)
     return netlist(DESIGN / "gm_core.sch", folder)
 
 
 @pytest.fixture(scope="module")
 def design(core):
-    return sizing.read_design(core, [(core.parent / f"{cell}.spice", cell) for cell in PAIRS], PARAMETERS)
+    return sizing.read_design(core, [(core.parent / f"{cell}.spice", cell) for cell in SUBCELLS], PARAMETERS)
 
 
 @pytest.fixture(scope="module")
@@ -250,7 +250,7 @@ def test_parameters_without_vcon_max(core, tmp_path):
     path = tmp_path / "params.spice"
     path.write_text(".param vcm=1.0 ibias=1.4u\n.param vcon_min=0.50\n")
     with pytest.raises(SizingError, match="vcon_max"):
-        sizing.read_design(core, [(core.parent / f"{cell}.spice", cell) for cell in PAIRS], path)
+        sizing.read_design(core, [(core.parent / f"{cell}.spice", cell) for cell in SUBCELLS], path)
 
 
 # study summary

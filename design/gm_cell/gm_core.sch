@@ -6,28 +6,6 @@ V {}
 S {}
 E {}
 T {side A} 200 -1100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M5A
-W=3.3
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 280 -1000 260 -1000 {lab=G5}
-C {devices/lab_pin.sym} 260 -1000 0 0 {name=l1 lab=G5}
-N 320 -1000 340 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 340 -1000 0 1 {name=l2 lab=VDD}
-N 320 -1030 320 -1060 {lab=VDD}
-C {devices/lab_pin.sym} 320 -1060 0 1 {name=l3 lab=VDD}
-N 320 -970 320 -940 {lab=S5A}
-C {devices/lab_pin.sym} 320 -940 0 1 {name=l4 lab=S5A}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MS5A
 W=2
 L=0.5
@@ -50,182 +28,6 @@ N 520 -1030 520 -1060 {lab=S5A}
 C {devices/lab_pin.sym} 520 -1060 0 1 {name=l7 lab=S5A}
 N 520 -970 520 -940 {lab=YA}
 C {devices/lab_pin.sym} 520 -940 0 1 {name=l8 lab=YA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1000 0 0 {name=M2A
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 680 -1000 660 -1000 {lab=YA}
-C {devices/lab_pin.sym} 660 -1000 0 0 {name=l9 lab=YA}
-N 720 -1000 740 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 740 -1000 0 1 {name=l10 lab=VDD}
-N 720 -1030 720 -1060 {lab=VDD}
-C {devices/lab_pin.sym} 720 -1060 0 1 {name=l11 lab=VDD}
-N 720 -970 720 -940 {lab=XA}
-C {devices/lab_pin.sym} 720 -940 0 1 {name=l12 lab=XA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1000 0 0 {name=M4A
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 880 -1000 860 -1000 {lab=YA}
-C {devices/lab_pin.sym} 860 -1000 0 0 {name=l13 lab=YA}
-N 920 -1000 940 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 940 -1000 0 1 {name=l14 lab=VDD}
-N 920 -1030 920 -1060 {lab=VDD}
-C {devices/lab_pin.sym} 920 -1060 0 1 {name=l15 lab=VDD}
-N 920 -970 920 -940 {lab=PA}
-C {devices/lab_pin.sym} 920 -940 0 1 {name=l16 lab=PA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1000 0 0 {name=M6A
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1080 -1000 1060 -1000 {lab=VCPI}
-C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l17 lab=VCPI}
-N 1120 -1000 1140 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 1140 -1000 0 1 {name=l18 lab=VDD}
-N 1120 -1030 1120 -1060 {lab=PA}
-C {devices/lab_pin.sym} 1120 -1060 0 1 {name=l19 lab=PA}
-N 1120 -970 1120 -940 {lab=OUTP}
-C {devices/lab_pin.sym} 1120 -940 0 1 {name=l20 lab=OUTP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1000 0 0 {name=M9A
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1280 -1000 1260 -1000 {lab=YA}
-C {devices/lab_pin.sym} 1260 -1000 0 0 {name=l21 lab=YA}
-N 1320 -1000 1340 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 1340 -1000 0 1 {name=l22 lab=VDD}
-N 1320 -1030 1320 -1060 {lab=VDD}
-C {devices/lab_pin.sym} 1320 -1060 0 1 {name=l23 lab=VDD}
-N 1320 -970 1320 -940 {lab=QA}
-C {devices/lab_pin.sym} 1320 -940 0 1 {name=l24 lab=QA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1000 0 0 {name=M7A
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1480 -1000 1460 -1000 {lab=VCPI}
-C {devices/lab_pin.sym} 1460 -1000 0 0 {name=l25 lab=VCPI}
-N 1520 -1000 1540 -1000 {lab=VDD}
-C {devices/lab_pin.sym} 1540 -1000 0 1 {name=l26 lab=VDD}
-N 1520 -1030 1520 -1060 {lab=QA}
-C {devices/lab_pin.sym} 1520 -1060 0 1 {name=l27 lab=QA}
-N 1520 -970 1520 -940 {lab=NA}
-C {devices/lab_pin.sym} 1520 -940 0 1 {name=l28 lab=NA}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1000 0 0 {name=M10A
-W=4
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1680 -1000 1660 -1000 {lab=NA}
-C {devices/lab_pin.sym} 1660 -1000 0 0 {name=l29 lab=NA}
-N 1720 -1000 1740 -1000 {lab=VSS}
-C {devices/lab_pin.sym} 1740 -1000 0 1 {name=l30 lab=VSS}
-N 1720 -1030 1720 -1060 {lab=NA}
-C {devices/lab_pin.sym} 1720 -1060 0 1 {name=l31 lab=NA}
-N 1720 -970 1720 -940 {lab=VSS}
-C {devices/lab_pin.sym} 1720 -940 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=M11A
-W=4
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 280 -800 260 -800 {lab=NA}
-C {devices/lab_pin.sym} 260 -800 0 0 {name=l33 lab=NA}
-N 320 -800 340 -800 {lab=VSS}
-C {devices/lab_pin.sym} 340 -800 0 1 {name=l34 lab=VSS}
-N 320 -830 320 -860 {lab=RA}
-C {devices/lab_pin.sym} 320 -860 0 1 {name=l35 lab=RA}
-N 320 -770 320 -740 {lab=VSS}
-C {devices/lab_pin.sym} 320 -740 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -800 0 0 {name=M12A
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 480 -800 460 -800 {lab=VCNI}
-C {devices/lab_pin.sym} 460 -800 0 0 {name=l37 lab=VCNI}
-N 520 -800 540 -800 {lab=VSS}
-C {devices/lab_pin.sym} 540 -800 0 1 {name=l38 lab=VSS}
-N 520 -830 520 -860 {lab=OUTN}
-C {devices/lab_pin.sym} 520 -860 0 1 {name=l39 lab=OUTN}
-N 520 -770 520 -740 {lab=RA}
-C {devices/lab_pin.sym} 520 -740 0 1 {name=l40 lab=RA}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MYUA
 W=1
 L=0.15
@@ -337,28 +139,6 @@ C {devices/lab_pin.sym} 1520 -860 0 1 {name=l59 lab=OUTP}
 N 1520 -770 1520 -740 {lab=VCM}
 C {devices/lab_pin.sym} 1520 -740 0 1 {name=l60 lab=VCM}
 T {side B} 200 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M5B
-W=3.3
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 280 -400 260 -400 {lab=G5}
-C {devices/lab_pin.sym} 260 -400 0 0 {name=l61 lab=G5}
-N 320 -400 340 -400 {lab=VDD}
-C {devices/lab_pin.sym} 340 -400 0 1 {name=l62 lab=VDD}
-N 320 -430 320 -460 {lab=VDD}
-C {devices/lab_pin.sym} 320 -460 0 1 {name=l63 lab=VDD}
-N 320 -370 320 -340 {lab=S5B}
-C {devices/lab_pin.sym} 320 -340 0 1 {name=l64 lab=S5B}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MS5B
 W=2
 L=0.5
@@ -381,182 +161,6 @@ N 520 -430 520 -460 {lab=S5B}
 C {devices/lab_pin.sym} 520 -460 0 1 {name=l67 lab=S5B}
 N 520 -370 520 -340 {lab=YB}
 C {devices/lab_pin.sym} 520 -340 0 1 {name=l68 lab=YB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M2B
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 680 -400 660 -400 {lab=YB}
-C {devices/lab_pin.sym} 660 -400 0 0 {name=l69 lab=YB}
-N 720 -400 740 -400 {lab=VDD}
-C {devices/lab_pin.sym} 740 -400 0 1 {name=l70 lab=VDD}
-N 720 -430 720 -460 {lab=VDD}
-C {devices/lab_pin.sym} 720 -460 0 1 {name=l71 lab=VDD}
-N 720 -370 720 -340 {lab=XB}
-C {devices/lab_pin.sym} 720 -340 0 1 {name=l72 lab=XB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M4B
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 880 -400 860 -400 {lab=YB}
-C {devices/lab_pin.sym} 860 -400 0 0 {name=l73 lab=YB}
-N 920 -400 940 -400 {lab=VDD}
-C {devices/lab_pin.sym} 940 -400 0 1 {name=l74 lab=VDD}
-N 920 -430 920 -460 {lab=VDD}
-C {devices/lab_pin.sym} 920 -460 0 1 {name=l75 lab=VDD}
-N 920 -370 920 -340 {lab=PB}
-C {devices/lab_pin.sym} 920 -340 0 1 {name=l76 lab=PB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M6B
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1080 -400 1060 -400 {lab=VCPI}
-C {devices/lab_pin.sym} 1060 -400 0 0 {name=l77 lab=VCPI}
-N 1120 -400 1140 -400 {lab=VDD}
-C {devices/lab_pin.sym} 1140 -400 0 1 {name=l78 lab=VDD}
-N 1120 -430 1120 -460 {lab=PB}
-C {devices/lab_pin.sym} 1120 -460 0 1 {name=l79 lab=PB}
-N 1120 -370 1120 -340 {lab=OUTN}
-C {devices/lab_pin.sym} 1120 -340 0 1 {name=l80 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=M9B
-W=8.5
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1280 -400 1260 -400 {lab=YB}
-C {devices/lab_pin.sym} 1260 -400 0 0 {name=l81 lab=YB}
-N 1320 -400 1340 -400 {lab=VDD}
-C {devices/lab_pin.sym} 1340 -400 0 1 {name=l82 lab=VDD}
-N 1320 -430 1320 -460 {lab=VDD}
-C {devices/lab_pin.sym} 1320 -460 0 1 {name=l83 lab=VDD}
-N 1320 -370 1320 -340 {lab=QB}
-C {devices/lab_pin.sym} 1320 -340 0 1 {name=l84 lab=QB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M7B
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1480 -400 1460 -400 {lab=VCPI}
-C {devices/lab_pin.sym} 1460 -400 0 0 {name=l85 lab=VCPI}
-N 1520 -400 1540 -400 {lab=VDD}
-C {devices/lab_pin.sym} 1540 -400 0 1 {name=l86 lab=VDD}
-N 1520 -430 1520 -460 {lab=QB}
-C {devices/lab_pin.sym} 1520 -460 0 1 {name=l87 lab=QB}
-N 1520 -370 1520 -340 {lab=NB}
-C {devices/lab_pin.sym} 1520 -340 0 1 {name=l88 lab=NB}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=M10B
-W=4
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1680 -400 1660 -400 {lab=NB}
-C {devices/lab_pin.sym} 1660 -400 0 0 {name=l89 lab=NB}
-N 1720 -400 1740 -400 {lab=VSS}
-C {devices/lab_pin.sym} 1740 -400 0 1 {name=l90 lab=VSS}
-N 1720 -430 1720 -460 {lab=NB}
-C {devices/lab_pin.sym} 1720 -460 0 1 {name=l91 lab=NB}
-N 1720 -370 1720 -340 {lab=VSS}
-C {devices/lab_pin.sym} 1720 -340 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M11B
-W=4
-L=10
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 280 -200 260 -200 {lab=NB}
-C {devices/lab_pin.sym} 260 -200 0 0 {name=l93 lab=NB}
-N 320 -200 340 -200 {lab=VSS}
-C {devices/lab_pin.sym} 340 -200 0 1 {name=l94 lab=VSS}
-N 320 -230 320 -260 {lab=RB}
-C {devices/lab_pin.sym} 320 -260 0 1 {name=l95 lab=RB}
-N 320 -170 320 -140 {lab=VSS}
-C {devices/lab_pin.sym} 320 -140 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=M12B
-W=4
-L=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 480 -200 460 -200 {lab=VCNI}
-C {devices/lab_pin.sym} 460 -200 0 0 {name=l97 lab=VCNI}
-N 520 -200 540 -200 {lab=VSS}
-C {devices/lab_pin.sym} 540 -200 0 1 {name=l98 lab=VSS}
-N 520 -230 520 -260 {lab=OUTP}
-C {devices/lab_pin.sym} 520 -260 0 1 {name=l99 lab=OUTP}
-N 520 -170 520 -140 {lab=RB}
-C {devices/lab_pin.sym} 520 -140 0 1 {name=l100 lab=RB}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MYUB
 W=1
 L=0.15
@@ -668,28 +272,6 @@ C {devices/lab_pin.sym} 1520 -260 0 1 {name=l119 lab=OUTN}
 N 1520 -170 1520 -140 {lab=VCM}
 C {devices/lab_pin.sym} 1520 -140 0 1 {name=l120 lab=VCM}
 T {Io reference and its buffer} 200 100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M5R
-W=3.3
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 280 200 260 200 {lab=G5}
-C {devices/lab_pin.sym} 260 200 0 0 {name=l121 lab=G5}
-N 320 200 340 200 {lab=VDD}
-C {devices/lab_pin.sym} 340 200 0 1 {name=l122 lab=VDD}
-N 320 170 320 140 {lab=VDD}
-C {devices/lab_pin.sym} 320 140 0 1 {name=l123 lab=VDD}
-N 320 230 320 260 {lab=S5R}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l124 lab=S5R}
 C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MS5R
 W=2
 L=0.5
@@ -1147,3 +729,71 @@ C {devices/iopin.sym} 60 -960 0 0 {name=p9 lab=IBIAS}
 C {devices/ipin.sym} 60 -930 0 0 {name=p10 lab=PD}
 C {devices/iopin.sym} 60 -900 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} 60 -870 0 0 {name=p12 lab=VSS}
+T {output mirrors and Io sources} 200 -1500 0 0 0.4 0.4 {}
+C {gm_pmos_mirror.sym} 300 -1300 0 0 {name=XPA}
+N 200 -1400 170 -1400 {lab=YA}
+C {devices/lab_pin.sym} 170 -1400 0 0 {name=l1001 lab=YA}
+N 200 -1360 170 -1360 {lab=VCPI}
+C {devices/lab_pin.sym} 170 -1360 0 0 {name=l1002 lab=VCPI}
+N 400 -1400 430 -1400 {lab=XA}
+C {devices/lab_pin.sym} 430 -1400 0 1 {name=l1003 lab=XA}
+N 400 -1360 430 -1360 {lab=PA}
+C {devices/lab_pin.sym} 430 -1360 0 1 {name=l1004 lab=PA}
+N 400 -1320 430 -1320 {lab=QA}
+C {devices/lab_pin.sym} 430 -1320 0 1 {name=l1005 lab=QA}
+N 400 -1280 430 -1280 {lab=OUTP}
+C {devices/lab_pin.sym} 430 -1280 0 1 {name=l1006 lab=OUTP}
+N 400 -1240 430 -1240 {lab=NA}
+C {devices/lab_pin.sym} 430 -1240 0 1 {name=l1007 lab=NA}
+N 400 -1200 430 -1200 {lab=VDD}
+C {devices/lab_pin.sym} 430 -1200 0 1 {name=l1008 lab=VDD}
+C {gm_pmos_mirror.sym} 700 -1300 0 0 {name=XPB}
+N 600 -1400 570 -1400 {lab=YB}
+C {devices/lab_pin.sym} 570 -1400 0 0 {name=l1009 lab=YB}
+N 600 -1360 570 -1360 {lab=VCPI}
+C {devices/lab_pin.sym} 570 -1360 0 0 {name=l1010 lab=VCPI}
+N 800 -1400 830 -1400 {lab=XB}
+C {devices/lab_pin.sym} 830 -1400 0 1 {name=l1011 lab=XB}
+N 800 -1360 830 -1360 {lab=PB}
+C {devices/lab_pin.sym} 830 -1360 0 1 {name=l1012 lab=PB}
+N 800 -1320 830 -1320 {lab=QB}
+C {devices/lab_pin.sym} 830 -1320 0 1 {name=l1013 lab=QB}
+N 800 -1280 830 -1280 {lab=OUTN}
+C {devices/lab_pin.sym} 830 -1280 0 1 {name=l1014 lab=OUTN}
+N 800 -1240 830 -1240 {lab=NB}
+C {devices/lab_pin.sym} 830 -1240 0 1 {name=l1015 lab=NB}
+N 800 -1200 830 -1200 {lab=VDD}
+C {devices/lab_pin.sym} 830 -1200 0 1 {name=l1016 lab=VDD}
+C {gm_nmos_mirror.sym} 1100 -1300 0 0 {name=XNA}
+N 1000 -1360 970 -1360 {lab=VCNI}
+C {devices/lab_pin.sym} 970 -1360 0 0 {name=l1017 lab=VCNI}
+N 1200 -1360 1230 -1360 {lab=NA}
+C {devices/lab_pin.sym} 1230 -1360 0 1 {name=l1018 lab=NA}
+N 1200 -1320 1230 -1320 {lab=RA}
+C {devices/lab_pin.sym} 1230 -1320 0 1 {name=l1019 lab=RA}
+N 1200 -1280 1230 -1280 {lab=OUTN}
+C {devices/lab_pin.sym} 1230 -1280 0 1 {name=l1020 lab=OUTN}
+N 1200 -1240 1230 -1240 {lab=VSS}
+C {devices/lab_pin.sym} 1230 -1240 0 1 {name=l1021 lab=VSS}
+C {gm_nmos_mirror.sym} 1500 -1300 0 0 {name=XNB}
+N 1400 -1360 1370 -1360 {lab=VCNI}
+C {devices/lab_pin.sym} 1370 -1360 0 0 {name=l1022 lab=VCNI}
+N 1600 -1360 1630 -1360 {lab=NB}
+C {devices/lab_pin.sym} 1630 -1360 0 1 {name=l1023 lab=NB}
+N 1600 -1320 1630 -1320 {lab=RB}
+C {devices/lab_pin.sym} 1630 -1320 0 1 {name=l1024 lab=RB}
+N 1600 -1280 1630 -1280 {lab=OUTP}
+C {devices/lab_pin.sym} 1630 -1280 0 1 {name=l1025 lab=OUTP}
+N 1600 -1240 1630 -1240 {lab=VSS}
+C {devices/lab_pin.sym} 1630 -1240 0 1 {name=l1026 lab=VSS}
+C {gm_io_sources.sym} 1900 -1300 0 0 {name=XIO}
+N 1800 -1360 1770 -1360 {lab=G5}
+C {devices/lab_pin.sym} 1770 -1360 0 0 {name=l1027 lab=G5}
+N 2000 -1360 2030 -1360 {lab=S5A}
+C {devices/lab_pin.sym} 2030 -1360 0 1 {name=l1028 lab=S5A}
+N 2000 -1320 2030 -1320 {lab=S5B}
+C {devices/lab_pin.sym} 2030 -1320 0 1 {name=l1029 lab=S5B}
+N 2000 -1280 2030 -1280 {lab=S5R}
+C {devices/lab_pin.sym} 2030 -1280 0 1 {name=l1030 lab=S5R}
+N 2000 -1240 2030 -1240 {lab=VDD}
+C {devices/lab_pin.sym} 2030 -1240 0 1 {name=l1031 lab=VDD}

@@ -1,4 +1,4 @@
-from cuecell.cells import pair_in_ring
+from cuecell.cells import mirror_in_ring, pair_in_ring
 
 
 def gm_input_pair(devices, ports):
@@ -11,7 +11,25 @@ def gm_regulator_pair(devices, ports):
                         pattern="ABBAABBAABBAABBA", rail="VSS", set_name="M3")
 
 
+def gm_pmos_mirror(devices, ports):
+    return mirror_in_ring("gm_pmos_mirror", devices, ports, members={"A": "M2", "B": "M4", "C": "M9"},
+                          cascodes={"B": "M6", "C": "M7"}, rail="VDD", set_names=("M2_M4_M9", "M6_M7"))
+
+
+def gm_nmos_mirror(devices, ports):
+    return mirror_in_ring("gm_nmos_mirror", devices, ports, members={"A": "M10", "B": "M11"},
+                          cascodes={"B": "M12"}, rail="VSS", set_names=("M10_M11",))
+
+
+def gm_io_sources(devices, ports):
+    return pair_in_ring("gm_io_sources", devices, ports, members={"A": "M5A", "B": "M5B", "C": "M5R"},
+                        pattern="ABCCBA", rail="VDD", set_name="M5")
+
+
 CELLS = {
     "gm_input_pair": gm_input_pair,
     "gm_regulator_pair": gm_regulator_pair,
+    "gm_pmos_mirror": gm_pmos_mirror,
+    "gm_nmos_mirror": gm_nmos_mirror,
+    "gm_io_sources": gm_io_sources,
 }

@@ -1,0 +1,78 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 60 -420 0 0 {name=p1 lab=G5}
+C {devices/iopin.sym} 60 -390 0 0 {name=p2 lab=SA}
+C {devices/iopin.sym} 60 -360 0 0 {name=p3 lab=SB}
+C {devices/iopin.sym} 60 -330 0 0 {name=p4 lab=SR}
+C {devices/iopin.sym} 60 -300 0 0 {name=p5 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M5A
+W=3.3
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 -200 260 -200 {lab=G5}
+C {devices/lab_pin.sym} 260 -200 0 0 {name=l1 lab=G5}
+N 320 -200 340 -200 {lab=VDD}
+C {devices/lab_pin.sym} 340 -200 0 1 {name=l2 lab=VDD}
+N 320 -230 320 -260 {lab=VDD}
+C {devices/lab_pin.sym} 320 -260 0 1 {name=l3 lab=VDD}
+N 320 -170 320 -140 {lab=SA}
+C {devices/lab_pin.sym} 320 -140 0 1 {name=l4 lab=SA}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5B
+W=3.3
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 480 -200 460 -200 {lab=G5}
+C {devices/lab_pin.sym} 460 -200 0 0 {name=l5 lab=G5}
+N 520 -200 540 -200 {lab=VDD}
+C {devices/lab_pin.sym} 540 -200 0 1 {name=l6 lab=VDD}
+N 520 -230 520 -260 {lab=VDD}
+C {devices/lab_pin.sym} 520 -260 0 1 {name=l7 lab=VDD}
+N 520 -170 520 -140 {lab=SB}
+C {devices/lab_pin.sym} 520 -140 0 1 {name=l8 lab=SB}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M5R
+W=3.3
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 680 -200 660 -200 {lab=G5}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l9 lab=G5}
+N 720 -200 740 -200 {lab=VDD}
+C {devices/lab_pin.sym} 740 -200 0 1 {name=l10 lab=VDD}
+N 720 -230 720 -260 {lab=VDD}
+C {devices/lab_pin.sym} 720 -260 0 1 {name=l11 lab=VDD}
+N 720 -170 720 -140 {lab=SR}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l12 lab=SR}
