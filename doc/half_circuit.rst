@@ -19,7 +19,11 @@ Sizes and operating values
 --------------------------
 
 Every size is written in the schematics, and ``design/gm_cell/params.spice``
-holds the operating values.
+holds the operating values. The matched groups are primitive cells that the
+core places, each with a schematic of its own, so the layout of each cell reads
+the same sizes as the study. Each side's output mirrors are one cell placed
+twice, as XPA and XPB for the pMOS mirror and as XNA and XNB for the nMOS
+mirror.
 
 .. list-table::
    :header-rows: 1
@@ -42,37 +46,37 @@ holds the operating values.
      - 8
      - 800
      - regulation of X, weak inversion
-   * - M2A, M2B
+   * - M2 (``gm_pmos_mirror``, XPA and XPB)
      - pfet_01v8_lvt
      - 8.5 / 10
      - 2
      - 170
      - supply of M1, gate on Y
-   * - M4A, M4B, M9A, M9B
+   * - M4, M9 (``gm_pmos_mirror``)
      - pfet_01v8_lvt
      - 8.5 / 10
      - 2
      - 170
      - output mirrors, k = 1
-   * - M6A, M6B, M7A, M7B
+   * - M6, M7 (``gm_pmos_mirror``)
      - pfet_01v8_lvt
      - 4 / 1
      - 2
      - 8
      - pMOS cascodes, gate on VCPI (VCP while awake)
-   * - M10A, M10B, M11A, M11B
+   * - M10, M11 (``gm_nmos_mirror``, XNA and XNB)
      - nfet_01v8
      - 4 / 10
      - 2
      - 80
      - inverting mirror
-   * - M12A, M12B
+   * - M12 (``gm_nmos_mirror``)
      - nfet_01v8
      - 4 / 1
      - 2
      - 8
      - nMOS cascode, gate on VCNI (VCN while awake)
-   * - M5A, M5B, M5R
+   * - M5A, M5B, M5R (``gm_io_sources``)
      - pfet_01v8
      - 3.3 / 20
      - 2
@@ -497,8 +501,8 @@ Regulation loop
 ---------------
 
 The loop gain is measured on side A by double injection at the break between
-the drains on Y (M3A, M5A) and the gates on Y (M2A, M4A, M9A). ``cuecell.loop``
-makes a copy of the core netlist with those gates on their own net, and
+the drains on Y (M3A, M5A) and the gates on Y (M2, M4 and M9 of XPA). ``cuecell.loop``
+makes a copy of the core netlist with the Y pin of XPA on its own net, and
 ``benches/core/loop.sp`` injects a voltage and a current there. The return
 ratio is (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone would be wrong
 on this loop, because Y is driven by current sources and its capacitance sits
@@ -902,7 +906,7 @@ as gm_m σ_ΔVt / gm1. Eliminating WL gives
     σ_in ≈ (A_VT / gm1) √(4π f_p C_ox gm_m)
 
 With this design's numbers at Gm = 10 µA/V (gm1 of 5.2 µA/V and gm_m of 10.0
-to 10.5 µA/V from the operating points of M1A and M2A, A_VT of a
+to 10.5 µA/V from the operating points of M1A and of M2 on side A, A_VT of a
 pfet_01v8_lvt pair of 12.9 mV·µm from the unit sigma on the figures page,
 C_ox of 8.3 fF/µm²), one mirror pair costs about 2.6 mV of input-referred sigma
 at a 1 MHz pole and 8.1 mV at 10 MHz. The excess_phase row asks for 3° at
