@@ -51,6 +51,17 @@ vm5b io_d io_sb 0
 vm5r io_d io_sr 0
 xio io_g io_sa io_sb io_sr vdd gm_io_sources
 
+* mim_load alone, top plate driven through its own ammeter
+vmim_load_drive mim_load_drive 0 dc 0 ac 1
+vmim_load_top mim_load_drive mim_load_top 0
+xmim_load mim_load_top 0 mim_load
+
+* mim_load_pair, both top plates driven at once, common bottom plate grounded
+vmim_load_pair_drive mim_load_pair_drive 0 dc 0 ac 1
+vmim_load_pair_a mim_load_pair_drive mim_load_pair_topa 0
+vmim_load_pair_b mim_load_pair_drive mim_load_pair_topb 0
+xmim_load_pair mim_load_pair_topa mim_load_pair_topb 0 mim_load_pair
+
 .control
 set num_threads=1
 op
@@ -84,6 +95,15 @@ echo match gm_nmos_mirror M10_M11 M11 $&i_m11
 echo match gm_io_sources M5 M5A $&i_m5a
 echo match gm_io_sources M5 M5B $&i_m5b
 echo match gm_io_sources M5 M5R $&i_m5r
+
+* capacitances, C = |i| / (2 pi f v) with v = 1 V, in pF
+ac lin 1 1meg 1meg
+let mim_load_pf = mag(vmim_load_top#branch) / (2 * pi * 1e6) * 1e12
+let mim_load_pair_c1a = mag(vmim_load_pair_a#branch) / (2 * pi * 1e6) * 1e12
+let mim_load_pair_c1b = mag(vmim_load_pair_b#branch) / (2 * pi * 1e6) * 1e12
+echo mim_load_pf = $&mim_load_pf
+echo match mim_load_pair C1 C1A $&mim_load_pair_c1a
+echo match mim_load_pair C1 C1B $&mim_load_pair_c1b
 .endc
 
 .end

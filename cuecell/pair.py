@@ -264,7 +264,7 @@ def bounding_box(rects):
             max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-def parse_pattern(pattern, devices):
+def parse_pattern(pattern, devices, kind=Terminals):
     if not isinstance(pattern, str) or not pattern:
         raise ParameterError("pattern", "an empty pattern")
     rows = pattern.split("/")
@@ -282,8 +282,8 @@ def parse_pattern(pattern, devices):
     if unused:
         raise ParameterError("devices", f"device {', '.join(unused)} has no unit in '{pattern}'")
     for letter, terminals in devices.items():
-        if not isinstance(terminals, Terminals):
-            raise ParameterError("devices", f"device {letter} needs Terminals")
+        if not isinstance(terminals, kind):
+            raise ParameterError("devices", f"device {letter} needs {kind.__name__}")
 
     centroids = {}
     for letter in sorted(letters):

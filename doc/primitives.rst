@@ -133,6 +133,183 @@ cascode) is joined by a metal1 column at the right of the array.
 schematic netlist, checks that every cascode has as many units as its member,
 and puts the array in a guard ring on the rail.
 
+Unit MiM array
+--------------
+
+``MimArray(device, w, l, pattern, capacitors, bottom)`` places equal units of
+``sky130_fd_pr__cap_mim_m3_1`` in rows and columns from a pattern string and
+assigns them to one or two capacitors. The capacitors have separate top plates
+and a common bottom plate. Each letter of the pattern is one unit of the
+capacitor that ``capacitors`` maps it to as ``Plates(name, top, bottom)``, and
+every unit is its own generator device with ``nx 1 ny 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rule
+   * - ``device``
+     - ``cap_mim_m3_1``
+   * - ``w``, ``l``
+     - 2 to 30 µm (the generator's limits), on the 0.005 µm manufacturing
+       grid and a multiple of 0.01 µm
+   * - ``pattern``
+     - rows of equal length in capital letters, every letter with a
+       capacitor and every capacitor with a unit, ``D`` reserved, and the
+       centroids of both capacitors on one point
+   * - ``capacitors``
+     - one or two, each with a name and its own top net, and every bottom
+       net equal to ``bottom``
+   * - ``bottom``
+     - the net of the common bottom plate and of every dummy
+
+The generator draws the cap from its half width and half length, so a size
+that is an odd multiple of 0.005 µm is rounded as it is for the pair. A W of
+4.005 µm was drawn 4.01 µm wide.
+
+``mim_array(cell, devices, ports, members, pattern, bottom, set_name)`` builds
+the array from schematic devices. Every member must be a ``cap_mim_m3_1`` with
+the same W and L, its unit count ``m`` must equal its units in the pattern,
+and the cell's ports must be exactly the top nets and the bottom net.
+
+Layout
+~~~~~~
+
+A ring of dummy units surrounds the pattern, a column at each end and a full
+row above and below. Every unit keeps the generator's orientation, with the
+via3 contact of its bottom plate and the metal4 strip over it on the right.
+Units in a row abut, so the metal3 bottom plates of a row form one plate.
+Rows are 2.28 µm apart between cap edges. Metal3 fills the row gaps inside the
+two dummy columns and joins the rows, and the bottom port is labelled on the
+first of these fills.
+
+The top plate of each active unit is extended on metal4 into a row gap,
+downward for the first capacitor in letter order and upward for the second,
+and meets a 0.4 µm metal4 track along the row. The first capacitor's tracks
+end in a metal4 column left of the array and the second capacitor's in a
+column right of it, and each column carries its capacitor's top port label.
+A row gap thus holds the first capacitor's track of the row above and the
+second capacitor's track of the row below, and no track crosses a tap of the
+other capacitor. Metal4 keeps 0.4 µm from the plates, which are wider than
+3 µm (met4.5a, met4.5b). Each dummy has its plate joined on metal4 to its own
+bottom-plate strip, so both of its terminals are on the bottom net and LVS
+drops it.
+
+The top plates stay on metal4 because Magic does not stack via4 on a cap
+contact, and the whole plate of a unit is cap contact.
+
+The unit extents that the routing uses are in ``cuecell.mim.unit_shapes``.
+They were read from units saved by the generator at sizes from 2 to 30 µm,
+and a test compares them with the unit that each Magic build saves.
+
+Matched sets
+~~~~~~~~~~~~
+
+An array of two capacitors declares one set of kind ``cap``, told apart by the
+top plate. An array of one capacitor declares none.
+
+The ``match`` testbench drives both top plates of ``mim_load_pair`` from one
+1 V source at 1 MHz through a 0 V source each, with the bottom plate on
+ground, and prints each member's capacitance ``|i| / (2 pi f v)`` in pF as a
+``match`` line. ``mim_load`` is driven the same way on its own and printed as
+``mim_load_pf``. A test runs the deck on ideal capacitors
+(``tests/cases/mim/reference.spice``) of 1.2, 0.9 and 1.1 pF, and again with
+the members exchanged, and reads back each value within 0.001 %.
+
+Cells
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Capacitors
+     - Unit W / L (µm)
+     - Units each
+     - Pattern
+     - Ports
+     - Size (µm)
+   * - ``mim_load``
+     - C1
+     - 7.75 / 7.75
+     - 8
+     - ``AAAA/AAAA``
+     - TOP BOTTOM
+     - 58.07 × 38.24
+   * - ``mim_load_pair``
+     - C1A, C1B
+     - 7.75 / 7.75
+     - 8
+     - ``ABBA/BAAB/ABBA/BAAB``
+     - TOPA TOPB BOTTOM
+     - 58.85 × 58.30
+
+``mim_load`` is the 1 pF load that the testbenches of ``gm_cell`` put on each
+output, bottom plate to VSS. ``mim_load_pair`` is the matched load of a
+differential output. Both use the same unit and count, so one member of the
+pair is the same capacitor as the load.
+
+The kit model gives a unit ``sw_cap_mim_ca (W + sw_cap_mim_dw)(L +
+sw_cap_mim_dw)``, which is 2 fF/µm² × 7.9 µm × 7.9 µm = 124.82 fF at tt and
+998.6 fF for eight units. A test simulates one kit unit of this size at tt and
+gets the same value within 0.01 %. The generator's own terms (2 fF/µm² of area
+and 0.19 fF/µm of perimeter) give 126.01 fF, about 1 % more.
+
+Sign-off
+~~~~~~~~
+
+``signoff run`` of a configuration holding only these two cells
+(``parasitics = "c"``, the ``match`` section of this primitive alone) gave
+SIGNOFF PASS with the figures below, on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``mim_load_pf`` (pF)
+     - 1.06592
+     - 1.20769
+     - 0.93483
+   * - C1A of ``mim_load_pair`` (pF)
+     - 1.07479
+     - 1.21657
+     - 0.943704
+   * - C1B of ``mim_load_pair`` (pF)
+     - 1.07498
+     - 1.21675
+     - 0.94389
+   * - systematic mismatch, ``mim_load_pair`` (%)
+     - 0.017676
+     - 0.014795
+     - 0.019708
+   * - area, ``mim_load`` (µm²)
+     - 2220.4
+     -
+     -
+   * - area, ``mim_load_pair`` (µm²)
+     - 3430.7
+     -
+     -
+
+The extracted ``mim_load`` holds the eight units and 67.36 fF of wiring
+capacitance on TOP (65.40 fF to BOTTOM and 1.96 fF to the substrate). With
+998.56 fF from the units this gives 1065.92 fF at tt, the figure measured.
+The ss_hot and ff_cold figures follow in the same way from the kit's high and
+low cap corners (2.23 fF/µm² with 0.245 µm of growth, 1.78 fF/µm² with
+0.055 µm).
+
+About 36.4 fF of that wiring capacitance is Magic's overlap of metal4 on
+metal3 (84.03 aF/µm²) over the cap contact of each unit (54.17 µm² a unit).
+A Magic extraction of one generator unit alone gave 5.87 fF between its plates
+besides the device. In silicon the cap's top plate (capm) lies between metal3
+and metal4, so this part is counted on top of the kit device, and the
+extracted load reads about 3.6 % high at tt. In ``mim_load_pair`` the members
+carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
+difference of 0.19 fF is the mismatch measured.
+
 Cells of gm_cell
 ----------------
 

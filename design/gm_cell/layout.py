@@ -1,4 +1,5 @@
 from cuecell.cells import mirror_in_ring, pair_in_ring
+from cuecell.mim import mim_array
 
 
 def gm_input_pair(devices, ports):
@@ -26,10 +27,22 @@ def gm_io_sources(devices, ports):
                         pattern="ABCCBA", rail="VDD", set_name="M5")
 
 
+def mim_load(devices, ports):
+    return mim_array("mim_load", devices, ports, members={"A": "C1"},
+                     pattern="AAAA/AAAA", bottom="BOTTOM", set_name="C1")
+
+
+def mim_load_pair(devices, ports):
+    return mim_array("mim_load_pair", devices, ports, members={"A": "C1A", "B": "C1B"},
+                     pattern="ABBA/BAAB/ABBA/BAAB", bottom="BOTTOM", set_name="C1")
+
+
 CELLS = {
     "gm_input_pair": gm_input_pair,
     "gm_regulator_pair": gm_regulator_pair,
     "gm_pmos_mirror": gm_pmos_mirror,
     "gm_nmos_mirror": gm_nmos_mirror,
     "gm_io_sources": gm_io_sources,
+    "mim_load": mim_load,
+    "mim_load_pair": mim_load_pair,
 }
