@@ -51,6 +51,11 @@ vm5b io_d io_sb 0
 vm5r io_d io_sr 0
 xio io_g io_sa io_sb io_sr vdd gm_io_sources
 
+* gm_bias_pnp at equal current density, 1 uA into the single unit and 8 uA into the eight
+igm_bias_pnp_q1 vss gm_bias_pnp_e1 1u
+igm_bias_pnp_q8 vss gm_bias_pnp_e8 8u
+xgm_bias_pnp gm_bias_pnp_e1 gm_bias_pnp_e8 vss gm_bias_pnp
+
 * mim_load alone, top plate driven through its own ammeter
 vmim_load_drive mim_load_drive 0 dc 0 ac 1
 vmim_load_top mim_load_drive mim_load_top 0
@@ -95,6 +100,12 @@ echo match gm_nmos_mirror M10_M11 M11 $&i_m11
 echo match gm_io_sources M5 M5A $&i_m5a
 echo match gm_io_sources M5 M5B $&i_m5b
 echo match gm_io_sources M5 M5R $&i_m5r
+
+* emitter voltages, which are V_BE with base and collector on VSS
+let v_gm_bias_pnp_q1 = v(gm_bias_pnp_e1)
+let v_gm_bias_pnp_q8 = v(gm_bias_pnp_e8)
+echo match gm_bias_pnp Q Q1 $&v_gm_bias_pnp_q1
+echo match gm_bias_pnp Q Q8 $&v_gm_bias_pnp_q8
 
 * capacitances, C = |i| / (2 pi f v) with v = 1 V, in pF
 ac lin 1 1meg 1meg

@@ -310,11 +310,161 @@ extracted load reads about 3.6 % high at tt. In ``mim_load_pair`` the members
 carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
 difference of 0.19 fF is the mismatch measured.
 
+pnp array
+---------
+
+``PnpArray(device, pattern, devices, rail)`` places units of a kit pnp from a
+pattern string inside one ring of dummy units. The pattern follows the pair's
+rules, and ``centred_pattern(ratio)`` writes the square pattern of a 1:ratio
+pair with the single unit ``A`` in the middle and the other units ``B`` around
+it (``BBB/BAB/BBB`` for 1:8). Each letter maps to a
+``PnpTerminals(name, emitter, base, collector)``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rule
+   * - ``device``
+     - ``pnp_05v5_W0p68L0p68`` or ``pnp_05v5_W3p40L3p40``, whose size the kit
+       fixes
+   * - ``pattern``
+     - as for the pair, with the centroids of all devices on one point
+   * - ``devices``
+     - base and collector on the rail, every emitter on a net of its own, and
+       no more devices than emitter tracks fit between two rows of units (4
+       for W0p68L0p68, 5 for W3p40L3p40)
+   * - ``rail``
+     - the net of the substrate, of every collector and base and of every
+       dummy terminal
+   * - ``ratio``
+     - a whole number with 1 + ratio the square of an odd side of 3 or more
+       (8, 24, 48)
+
+``pnp_array(cell, devices, ports, members, pattern, rail, set_name)`` draws a
+cell from schematic devices. The members must use one kit model with three
+terminals (collector, base, emitter), the pattern must hold exactly ``m``
+units of each, and the cell's ports must be the emitters and the rail.
+
+Units and pitch
+~~~~~~~~~~~~~~~
+
+Every unit is the kit's own cell (``sky130_fd_pr__rf_pnp_05v5_W0p68L0p68``,
+3.98 µm square), placed by ``magic::gencell sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68``
+with the box at the unit's corner. ``sky130::fixed_draw`` places the kit cell
+with ``getcell`` at the box of the edit cell. ``magic::gencell_makecell`` opens
+a new cell before it calls the drawing procedure, so the box is not in that
+cell, Magic prints an error and the new cell stays empty. Each unit is
+therefore placed by ``magic::gencell``, which puts the kit cell itself into the
+top cell. Instances are named after their device (``Q8_3``, ``dummy_12``).
+
+Units are placed at the generator's array step (3.72 µm for W0p68L0p68,
+6.44 µm for W3p40L3p40). At this pitch the collector rings of neighbours abut
+and merge, and the bases (n-well) are 1.27 µm apart, the minimum n-well
+spacing. At the cell's own width of 3.98 µm the collector taps would be
+0.26 µm apart, and Magic reported diff/tap.3 errors there. A 1:8 array with its
+dummies is 5 × 5 units and 18.86 µm on each side (4 × 3.72 + 3.98 µm).
+
+Ties and routing
+~~~~~~~~~~~~~~~~
+
+In every unit, local interconnect joins the base ring to the collector ring
+on all four sides. In every dummy, local interconnect also joins the emitter
+to the base ring, so all three terminals of a dummy are on the rail and LVS
+drops it. A metal1 rail with contacts runs on the outer collector ring of the
+array and carries the rail's label on its left side.
+
+Each emitter pad has a metal1 strip to a metal2 track of its net in the
+channel between two rows of units. Rows in the upper half of the pattern use
+the channel above them, the others the channel below, and the middle row of an
+odd count goes up. A net with tracks in several channels is joined by a metal1
+column in the channel between the last pattern column and the right-hand
+dummies. Every emitter is labelled on its top track.
+
+Matched set
+~~~~~~~~~~~
+
+The array declares its devices as one set of kind ``pnp``, told apart by the
+emitter, with each member's emitter, base and collector nets.
+
+Cell gm_bias_pnp
+~~~~~~~~~~~~~~~~
+
+``gm_bias_pnp`` holds the 1:8 pnps of the bias core. Q1 and Q8 are
+``pnp_05v5_W0p68L0p68`` with base and collector on VSS, and the layout reads
+their unit counts from the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Emitter
+     - Pattern
+     - Size (µm)
+   * - Q1
+     - 1
+     - E1
+     - ``BBB/BAB/BBB`` (``A`` is Q1)
+     - 18.86 × 18.86
+   * - Q8
+     - 8
+     - E8
+     -
+     -
+
+The ``gm_bias_pnp`` block of the ``match`` testbench forces 1 µA into E1
+and 8 µA into E8, so every unit carries the same current, and prints both
+emitter voltages. With base and collector on VSS these are V_BE. The 0.1 %
+limit is about 0.74 mV at tt. Because ΔI/I = exp(ΔV/(n_F V_T)) - 1 with the
+kit's n_F of 1.028, the limit stands for a current error of 2.8 % at tt,
+2.1 % at ss_hot and 4.2 % at ff_cold. A Q8 of seven units
+(``tests/cases/pnp/seven_units.spice``) reads 0.50 % at tt.
+
+The emitter voltages were checked by hand at tt on the schematic
+(``tests/cases/pnp/delta_vbe.sp``, 1 µA into each emitter). The run gave
+V_BE1 - V_BE8 = 56.70 mV, against 53.78 mV for V_T ln 8. The difference
+comes from the model. n_F = 1.028 gives 55.29 mV, the base charge from
+I_KF = 33 µA and V_AR = 4.3 V adds 1.26 mV, and r_E = 219 Ω adds 0.19 mV,
+which gives 56.74 mV. The test holds the run within 0.5 % of that figure.
+
+``signoff run`` on a configuration with only ``gm_bias_pnp``, extracted with
+``parasitics = "c"`` and the block above as its ``match`` deck, gave SIGNOFF
+PASS. LVS
+matched one unit of Q1 and eight of Q8 and dropped the 16 dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - V_BE of Q1 and of Q8 (V)
+     - 0.742548
+     - 0.644837
+     - 0.849632
+   * - systematic mismatch (%)
+     - 0.000000
+     - 0.000000
+     - 0.000000
+   * - area (µm²)
+     - 355.70
+     -
+     -
+
+The cell needs ``parasitics = "c"``. With ``"rc"`` Magic's resistance
+extraction changed the circuit (``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in
+the schematic``). With capacitance only, the units of Q1 and Q8 differ in
+nothing, so the figure reads zero and shows that the unit counts and the
+emitter routing are right.
+
 Cells of gm_cell
 ----------------
 
-``design/gm_cell/layout.py`` places a pair inside a guard ring for each cell,
-with the sizes read from the xschem netlist by instance name.
+``design/gm_cell/layout.py`` places a pair inside a guard ring for each MOS
+cell, with the sizes read from the xschem netlist by instance name.
+``gm_bias_pnp`` is the pnp array described above.
 
 .. list-table::
    :header-rows: 1

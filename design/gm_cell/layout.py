@@ -1,5 +1,6 @@
 from cuecell.cells import mirror_in_ring, pair_in_ring
 from cuecell.mim import mim_array
+from cuecell.pnp import centred_pattern, pnp_array
 
 
 def gm_input_pair(devices, ports):
@@ -27,6 +28,11 @@ def gm_io_sources(devices, ports):
                         pattern="ABCCBA", rail="VDD", set_name="M5")
 
 
+def gm_bias_pnp(devices, ports):
+    return pnp_array("gm_bias_pnp", devices, ports, members={"A": "Q1", "B": "Q8"},
+                     pattern=centred_pattern(8), rail="VSS", set_name="Q")
+
+
 def mim_load(devices, ports):
     return mim_array("mim_load", devices, ports, members={"A": "C1"},
                      pattern="AAAA/AAAA", bottom="BOTTOM", set_name="C1")
@@ -43,6 +49,7 @@ CELLS = {
     "gm_pmos_mirror": gm_pmos_mirror,
     "gm_nmos_mirror": gm_nmos_mirror,
     "gm_io_sources": gm_io_sources,
+    "gm_bias_pnp": gm_bias_pnp,
     "mim_load": mim_load,
     "mim_load_pair": mim_load_pair,
 }
