@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
-CELLS := gm_input_pair gm_regulator_pair gm_pmos_mirror gm_nmos_mirror gm_io_sources gm_bias_pnp mim_load mim_load_pair
+CELLS := gm_input_pair gm_regulator_pair gm_pmos_mirror gm_nmos_mirror gm_io_sources gm_cm_sense gm_bias_pnp mim_load mim_load_pair
 SCHEMATICS := $(CELLS) gm_core
 SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
 CONFIGS := signoff/primitives.toml

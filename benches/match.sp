@@ -56,6 +56,11 @@ igm_bias_pnp_q1 vss gm_bias_pnp_e1 1u
 igm_bias_pnp_q8 vss gm_bias_pnp_e8 8u
 xgm_bias_pnp gm_bias_pnp_e1 gm_bias_pnp_e8 vss gm_bias_pnp
 
+* gm_cm_sense, one current through both resistors in series and the centre tap open
+vgm_cm_sense_b gm_cm_sense_b vss 0.5
+igm_cm_sense vss gm_cm_sense_a 1u
+xgm_cm_sense gm_cm_sense_a gm_cm_sense_b gm_cm_sense_c vss gm_cm_sense
+
 * mim_load alone, top plate driven through its own ammeter
 vmim_load_drive mim_load_drive 0 dc 0 ac 1
 vmim_load_top mim_load_drive mim_load_top 0
@@ -106,6 +111,13 @@ let v_gm_bias_pnp_q1 = v(gm_bias_pnp_e1)
 let v_gm_bias_pnp_q8 = v(gm_bias_pnp_e8)
 echo match gm_bias_pnp Q Q1 $&v_gm_bias_pnp_q1
 echo match gm_bias_pnp Q Q8 $&v_gm_bias_pnp_q8
+
+* resistance of each member in ohms, from its voltage and the current out of B
+let gm_cm_sense_i = vgm_cm_sense_b#branch
+let gm_cm_sense_r1 = (v(gm_cm_sense_a) - v(gm_cm_sense_c)) / gm_cm_sense_i
+let gm_cm_sense_r2 = (v(gm_cm_sense_c) - v(gm_cm_sense_b)) / gm_cm_sense_i
+echo match gm_cm_sense R R1 $&gm_cm_sense_r1
+echo match gm_cm_sense R R2 $&gm_cm_sense_r2
 
 * capacitances, C = |i| / (2 pi f v) with v = 1 V, in pF
 ac lin 1 1meg 1meg

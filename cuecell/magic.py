@@ -70,6 +70,10 @@ class TclScript:
             *[line for line in self.lines[2:] if line.startswith("set unit")],
             "snap internal",
             *[line for line in self.lines[2:] if not line.startswith("set unit")],
+            # write the GDS before the DRC, because after a drc(full) check Magic 8.3 writes
+            # no RPM (86/20) over res_high_po and the resistors read back as res_generic_po
+            "gds datestamp 0",
+            f"gds write {gds_path}",
             "select top cell",
             "drc style drc(full)",
             "drc on",
@@ -82,8 +86,6 @@ class TclScript:
             'puts "cuecell-drc-why-end"',
             f"save {self.cell}",
             'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
-            "gds datestamp 0",
-            f"gds write {gds_path}",
         ]
         indented = "\n".join(f"    {line}" for line in body)
         return (

@@ -10,6 +10,10 @@ when the cell's own Magic DRC count (style ``drc(full)``) is not zero. The
 library and structure dates of the GDS are cleared after the write, so two
 builds of one source give the same bytes.
 
+The GDS is written before the DRC check. After a ``drc(full)`` check, Magic
+8.3.629 wrote the res_high_po segments without their RPM layer (86/20), and
+LVS then read every segment as a res_generic_po.
+
 Coordinates are integers in Magic's internal unit of 5 nm.
 
 Common-centroid pair
@@ -67,6 +71,96 @@ A pair declares its devices as one matched set. The members are told apart by
 the gate when every member has its own gate net, otherwise by the drain. A set
 whose members share both is refused. The build writes the declaration to
 ``build/layout/CELL/CELL.matched.json``, which the ``match`` testbench reads.
+
+Resistor string
+---------------
+
+``ResistorString(device, length, pattern, resistors, rail, taps=())`` places
+equal res_high_po segments side by side in one or more rows and joins them into
+resistors. Each letter of the pattern is one segment of the resistor that
+``resistors`` maps it to, and rows are joined by ``/`` as for the pair. Every
+segment is its own generator device with ``nx 1``, ``m 1`` and ``guard 0``, and
+segments are placed at the generator's own pitch, the device width plus
+0.48 µm.
+
+A ``Resistor(name, nets, parallel=0)`` lists its nets in order along its chain,
+from one end through every joint to the other end, so a resistor of n segments
+in series has n + 1 nets. With ``parallel=n`` it has two nets, and all n
+segments join them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rule
+   * - ``device``
+     - ``res_high_po_0p35``, ``res_high_po_0p69``, ``res_high_po_1p41``,
+       ``res_high_po_2p85`` or ``res_high_po_5p73``, with or without the
+       ``sky130_fd_pr__`` prefix
+   * - ``length``
+     - at least 0.51 µm, on the 0.005 µm manufacturing grid and a multiple of
+       0.01 µm
+   * - ``pattern``
+     - rows of equal length in capital letters, every letter with a resistor
+       and every resistor with a segment, ``D`` reserved, the centroids of all
+       resistors on one point, and as many segments of each resistor as its
+       nets give
+   * - ``resistors``
+     - distinct names, no net twice along one chain, no net on the rail, and
+       every joint a net of its own resistor only (ends may be shared, which
+       is how resistors form a string)
+   * - ``rail``
+     - the net of every dummy segment and of the guard ring
+   * - ``taps``
+     - joints of series resistors, each brought out as a port
+
+The generator accepts a length of 0.5 µm, but it draws the resistor body
+0.16 µm shorter than the length, and a 0.34 µm body fails Magic's 0.35 µm
+minimum xhrpoly width (P+ poly.1a), so the least length is 0.51 µm. Given a
+length that is an odd multiple of 0.005 µm, the generator rounds it to 0.01 µm
+(10.005 µm was drawn and extracted as 10.01 µm).
+
+Drawing
+~~~~~~~
+
+A dummy segment is placed at both ends of every row, with both heads on the
+rail. Each row has a channel of metal2 tracks over the heads at its top and
+another over the heads at its bottom. The segments of a series chain alternate
+in direction, so two segments of one resistor that follow each other in a row
+meet at one end, and every joint is a single track in one channel. A chain
+runs through its segments in reading order or in reverse, whichever gives less
+track length, which puts the joint between two resistors of a string on
+neighbouring segments.
+
+The rail takes the innermost track of every channel, and the other tracks are
+packed onto as few levels as their spans allow, at a pitch of 0.6 µm. Three
+levels lie over the 2.1 µm metal1 pad of a head, where each via sits on the
+pad. A further level is reached by a metal1 strip from the pad. A net with pads
+in more than one channel, such as a chain that continues in the next row, is
+joined by a metal1 column to the right of the array.
+
+The array sits in a p-tap ``GuardRing`` on the rail, 0.5 µm clear of every
+shape and so beyond the 0.48 µm resistor to diffusion spacing (poly.9). The
+ring ties the substrate, which is the body of res_high_po, to the rail, and
+every rail track is strapped to its left side. Each port is labelled on the
+first metal2 track of its net.
+
+Segments from the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``string_in_ring`` builds a string from schematic segments. A resistor NAME is
+drawn from the instances NAME_1, NAME_2 and so on, each a kit resistor with the
+segment length and ``m=1``. The chain is followed from the first end that the
+layout script names to the last, and the count of segments found must equal
+the count in the pattern. A segment with ``m`` other than 1, another length or
+model, or its body off the rail is refused, as is a chain that branches, breaks
+or ends on another net. Schematic ports other than the ends and the rail are
+taps. netgen merges series resistors before it compares them, so LVS checks the
+total length of each resistor.
+
+A string of two or more resistors declares them as one matched set of kind
+``res``, told apart by their ends. Each member names its two ends and its body
+(the rail).
 
 Guard ring
 ----------
@@ -487,9 +581,23 @@ cell, with the sizes read from the xschem netlist by instance name.
      - 8
      - ``ABBAABBAABBAABBA``
      - YA YB VCON XA XB VSS
+   * - ``gm_cm_sense``
+     - R1_1 to R1_18, R2_1 to R2_18 (res_high_po_0p35)
+     - 0.35 / 27
+     - 18
+     - ``ABBA`` nine times
+     - A B C VSS
 
-The sizes come from the half-circuit study. M1 has W/L = 2/3 (47 µm² each) and
-M3 has W/L = 12.5 (800 µm² each), for weak inversion at Io = 1.4 µA.
+The sizes of the pairs come from the half-circuit study. M1 has W/L = 2/3
+(47 µm² each) and M3 has W/L = 12.5 (800 µm² each), for weak inversion at
+Io = 1.4 µA.
+
+``gm_cm_sense`` is the sense string of the common-mode feedback. R1 runs from A
+to the centre tap C and R2 from C to B, each of 18 segments in series. ngspice
+runs of single segments 10 µm and 30 µm long at tt gave 963 Ω + 995 Ω/µm × L a
+segment, so each resistor is 500.9 kΩ at tt, within the 500 kΩ to 1 MΩ that the
+plan allows until the whole-cell schematic sets it. The 38 segments with the
+dummies make one row, and the cell is 33.18 µm × 33.23 µm.
 
 Sign-off
 ~~~~~~~~
@@ -528,3 +636,31 @@ drains at 0.6 V and VCON at 0.624 V (about Io = 1.4 µA a member at tt). It prin
 each member's drain current, and ``python3 -m cuecell.match`` prints the worst
 of 100 (max - min) / mean over every set. ngspice prints six significant
 digits, so a set that matches to better than about 0.001 % reads 0.
+
+For ``gm_cm_sense`` the testbench drives 1 µA into A, holds B at 0.5 V and
+leaves C open. It prints each member's resistance in ohms, (V(A) - V(C)) / I
+for R1 and (V(C) - V(B)) / I for R2, with I read from the source at B. A
+signoff run of a configuration holding ``gm_cm_sense`` alone, with
+``parasitics = "c"`` because the cell has no MOS, gave SIGNOFF PASS with the
+figures below. Without wire resistance the two members differ only in their
+segments, which the extraction gives the same length, so the mismatch reads 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - R1 and R2, gm_cm_sense (kΩ)
+     - 500.882
+     - 569.638
+     - 429.706
+   * - systematic mismatch, gm_cm_sense (%)
+     - 0
+     - 0
+     - 0
+   * - area, gm_cm_sense (µm²)
+     - 1102.6
+     -
+     -

@@ -1,6 +1,7 @@
 from cuecell.cells import mirror_in_ring, pair_in_ring
 from cuecell.mim import mim_array
 from cuecell.pnp import centred_pattern, pnp_array
+from cuecell.resistor import string_in_ring
 
 
 def gm_input_pair(devices, ports):
@@ -28,6 +29,11 @@ def gm_io_sources(devices, ports):
                         pattern="ABCCBA", rail="VDD", set_name="M5")
 
 
+def gm_cm_sense(devices, ports):
+    return string_in_ring("gm_cm_sense", devices, ports, members={"A": ("R1", "A", "C"), "B": ("R2", "C", "B")},
+                          pattern="ABBA" * 9, rail="VSS", set_name="R")
+
+
 def gm_bias_pnp(devices, ports):
     return pnp_array("gm_bias_pnp", devices, ports, members={"A": "Q1", "B": "Q8"},
                      pattern=centred_pattern(8), rail="VSS", set_name="Q")
@@ -49,6 +55,7 @@ CELLS = {
     "gm_pmos_mirror": gm_pmos_mirror,
     "gm_nmos_mirror": gm_nmos_mirror,
     "gm_io_sources": gm_io_sources,
+    "gm_cm_sense": gm_cm_sense,
     "gm_bias_pnp": gm_bias_pnp,
     "mim_load": mim_load,
     "mim_load_pair": mim_load_pair,

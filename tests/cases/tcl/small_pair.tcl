@@ -576,6 +576,8 @@ if {[catch {
     box -280 -140 1210 -60
     label VSS FreeSans 80 0 0 0 c metal2
     port make 5
+    gds datestamp 0
+    gds write small_pair.gds
     select top cell
     drc style drc(full)
     drc on
@@ -588,8 +590,6 @@ if {[catch {
     puts "cuecell-drc-why-end"
     save small_pair
     writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
-    gds datestamp 0
-    gds write small_pair.gds
 } message]} {
     puts "cuecell-tcl-error $message"
 } else {
