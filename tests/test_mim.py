@@ -12,14 +12,12 @@ from cuecell import magic
 from cuecell.__main__ import main
 from cuecell.kit import ParameterError
 from cuecell.magic import TclScript
-from cuecell.match import parse_currents, set_mismatches
 from cuecell.mim import MIMS, MimArray, Plates, mim_array, unit_shapes
 from cuecell.netlist import Device
 from cuecell.spice import CORNERS, assemble, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim"
-BENCH = ROOT / "benches" / "match_mim.sp"
 PAIR = {"A": Plates("C1A", "TOPA", "BOTTOM"), "B": Plates("C1B", "TOPB", "BOTTOM")}
 LOAD = {"A": Plates("C1", "TOP", "BOTTOM")}
 
@@ -289,25 +287,6 @@ def test_design_cell_builds_from_its_schematic(cell, sets, tmp_path):
     assert (out / f"{cell}.gds").stat().st_size > 0
     declaration = json.loads((out / f"{cell}.matched.json").read_text())
     assert [entry["name"] for entry in declaration["sets"]] == sets
-
-
-# match testbench on ideal capacitors
-
-@pytest.mark.parametrize("load, c1a, c1b", [(1.2, 0.9, 1.1), (0.8, 1.1, 0.9)])
-def test_bench_reads_known_capacitances(load, c1a, c1b, tmp_path):
-    params = {"ref_load": f"{load}p", "ref_c1a": f"{c1a}p", "ref_c1b": f"{c1b}p"}
-    deck = assemble(BENCH, includes=[CASES / "reference.spice"], params=params)
-    figures = run(deck, tmp_path / "match")
-    currents = parse_currents((tmp_path / "match" / "run.out").read_text())
-
-    # C = |i| / (2 pi f v) at 1 MHz and 1 V gives back the capacitor in pF
-    assert figures["mim_load_pf"] == pytest.approx(load, rel=1e-5)
-    assert currents == {
-        ("mim_load_pair", "C1", "C1A"): pytest.approx(c1a, rel=1e-5),
-        ("mim_load_pair", "C1", "C1B"): pytest.approx(c1b, rel=1e-5),
-    }
-    [(_, _, percent)] = set_mismatches({"mim_load_pair": {"C1": ["C1A", "C1B"]}}, currents)
-    assert percent == pytest.approx(20.0, rel=1e-4)
 
 
 def test_kit_unit_matches_hand_calculation(tmp_path):

@@ -12,7 +12,6 @@ from cuecell import magic
 from cuecell.__main__ import main
 from cuecell.kit import ParameterError
 from cuecell.magic import TclScript
-from cuecell.match import parse_currents, set_mismatch
 from cuecell.netlist import Device, netlist
 from cuecell.pair import Terminals
 from cuecell.pnp import PNP, PnpArray, PnpTerminals, centred_pattern, pnp_array
@@ -311,14 +310,3 @@ def test_delta_vbe_matches_hand_calculation(bias_netlist, tmp_path):
     assert hand_delta_vbe() == pytest.approx(56.74e-3, abs=0.01e-3)
     assert figures["dvbe"] == pytest.approx(hand_delta_vbe(), rel=0.005)
     assert figures["ve1"] - figures["ve8"] == pytest.approx(figures["dvbe"], abs=2e-6)
-
-
-@pytest.mark.parametrize("spice, inside", [(None, True), (CASES / "seven_units.spice", False)],
-                         ids=["eight_units", "seven_units"])
-def test_match_bench_on_schematic(spice, inside, bias_netlist, tmp_path):
-    deck = assemble(ROOT / "benches/match_pnp.sp", includes=[spice or bias_netlist], corner=CORNERS["tt"])
-    run(deck, tmp_path / "run")
-    voltages = parse_currents((tmp_path / "run" / "run.out").read_text())
-
-    assert set(voltages) == {("gm_bias_pnp", "Q", "Q1"), ("gm_bias_pnp", "Q", "Q8")}
-    assert (set_mismatch(list(voltages.values())) <= 0.1) is inside

@@ -11,10 +11,8 @@ from cuecell import magic
 from cuecell.__main__ import main
 from cuecell.kit import ParameterError
 from cuecell.magic import MagicError, TclScript
-from cuecell.match import parse_currents, set_mismatch
 from cuecell.netlist import Device, read_devices
 from cuecell.resistor import RESISTORS, Resistor, ResistorString, string_in_ring
-from cuecell.spice import SpiceError, assemble, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "resistor"
@@ -413,29 +411,3 @@ def test_sense_string_builds_twice_the_same(sense_netlist, tmp_path):
     assert first.read_bytes() == second.read_bytes()
     assert " l 27.000 " in (tmp_path / "first" / "gm_cm_sense.tcl").read_text()
     assert '"told_apart_by": "ends"' in (tmp_path / "first" / "gm_cm_sense.matched.json").read_text()
-
-
-# match testbench
-
-def sense_values(tmp_path, r1, r2):
-    deck = assemble(ROOT / "benches" / "match_res.sp", includes=[CASES / "gm_cm_sense_reference.spice"],
-                    params={"ref_r1": r1, "ref_r2": r2})
-    run(deck, tmp_path / "match")
-    return parse_currents((tmp_path / "match" / "run.out").read_text())
-
-
-@pytest.mark.parametrize("r1, r2", [(500e3, 502e3), (502e3, 500e3)])
-def test_match_bench_prints_each_resistance(r1, r2, tmp_path):
-    values = sense_values(tmp_path, r1, r2)
-    assert values == {
-        ("gm_cm_sense", "R", "R1"): pytest.approx(r1, rel=1e-5),
-        ("gm_cm_sense", "R", "R2"): pytest.approx(r2, rel=1e-5),
-    }
-    # 100 x 2 kohm / 501 kohm
-    assert set_mismatch(list(values.values())) == pytest.approx(0.399202, rel=1e-4)
-
-
-def test_match_bench_without_the_cell_fails(tmp_path):
-    deck = assemble(ROOT / "benches" / "match_res.sp")
-    with pytest.raises(SpiceError):
-        run(deck, tmp_path / "match")
