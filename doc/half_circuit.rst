@@ -347,7 +347,7 @@ simulated figure, are on the generated page *Half-circuit figures*.
      - -42.3 / -58.3 / -58.0
    * - offset sigma at 10 / 30 / 50 µA/V, 40 samples (mV)
      - ≤ 5
-     - 4.34 / 2.66 / 2.05
+     - 4.20 / 2.84 / 2.23
      -
      -
    * - wake-up at 10 / 30 / 50 µA/V (µs)
@@ -360,7 +360,11 @@ The supply current includes the M3 gate buffer and the Io follower, about 9 µA
 at ff -40 °C, and leaves about 10 µA for the CMFB and the bias core of
 ``gm_cell``. The design aims at 4 mV of true sigma at Gm = 10 µA/V because 40
 samples estimate sigma to about ±11 %. The prediction is 4.74 mV and the sample
-gives 4.34 mV, so that aim is not reached. Nothing added for power-down and
+gives 4.20 mV, so that aim is not reached. The sample was 4.34 mV before the
+output mirrors and the Io sources moved into primitive cells of their own.
+ngspice then draws the device thresholds in another order, so the 40 samples
+are a different set from the same distribution. Every figure without
+mismatch stayed the same, apart from noise in a Gm below 1e-6 µA/V. Nothing added for power-down and
 wake-up changes the offset budget: the buffer's offset and the Io follower act
 on both sides alike, and the VCON search for the Gm target absorbs them. The
 THD stretch row (≤ -50 dB) is not met at Gm = 10 µA/V at any corner, with
