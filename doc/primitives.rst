@@ -302,107 +302,14 @@ Matched sets
 An array of two capacitors declares one set of kind ``cap``, told apart by the
 top plate. An array of one capacitor declares none.
 
-The ``match`` testbench drives both top plates of ``mim_load_pair`` from one
-1 V source at 1 MHz through a 0 V source each, with the bottom plate on
-ground, and prints each member's capacitance ``|i| / (2 pi f v)`` in pF as a
-``match`` line. ``mim_load`` is driven the same way on its own and printed as
-``mim_load_pf``. A test runs the deck on ideal capacitors
-(``tests/cases/mim/reference.spice``) of 1.2, 0.9 and 1.1 pF, and again with
-the members exchanged, and reads back each value within 0.001 %.
-
-Cells
-~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Capacitors
-     - Unit W / L (µm)
-     - Units each
-     - Pattern
-     - Ports
-     - Size (µm)
-   * - ``mim_load``
-     - C1
-     - 7.75 / 7.75
-     - 8
-     - ``AAAA/AAAA``
-     - TOP BOTTOM
-     - 58.07 × 38.24
-   * - ``mim_load_pair``
-     - C1A, C1B
-     - 7.75 / 7.75
-     - 8
-     - ``ABBA/BAAB/ABBA/BAAB``
-     - TOPA TOPB BOTTOM
-     - 58.85 × 58.30
-
-``mim_load`` is the 1 pF load that the testbenches of ``gm_cell`` put on each
-output, bottom plate to VSS. ``mim_load_pair`` is the matched load of a
-differential output. Both use the same unit and count, so one member of the
-pair is the same capacitor as the load.
+Unit value
+~~~~~~~~~~
 
 The kit model gives a unit ``sw_cap_mim_ca (W + sw_cap_mim_dw)(L +
 sw_cap_mim_dw)``, which is 2 fF/µm² × 7.9 µm × 7.9 µm = 124.82 fF at tt and
 998.6 fF for eight units. A test simulates one kit unit of this size at tt and
 gets the same value within 0.01 %. The generator's own terms (2 fF/µm² of area
 and 0.19 fF/µm of perimeter) give 126.01 fF, about 1 % more.
-
-Sign-off
-~~~~~~~~
-
-``signoff run`` of a configuration holding only these two cells
-(``parasitics = "c"``, the ``match`` section of this primitive alone) gave
-SIGNOFF PASS with the figures below, on 2026-12-22.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``mim_load_pf`` (pF)
-     - 1.06592
-     - 1.20769
-     - 0.93483
-   * - C1A of ``mim_load_pair`` (pF)
-     - 1.07479
-     - 1.21657
-     - 0.943704
-   * - C1B of ``mim_load_pair`` (pF)
-     - 1.07498
-     - 1.21675
-     - 0.94389
-   * - systematic mismatch, ``mim_load_pair`` (%)
-     - 0.017676
-     - 0.014795
-     - 0.019708
-   * - area, ``mim_load`` (µm²)
-     - 2220.4
-     -
-     -
-   * - area, ``mim_load_pair`` (µm²)
-     - 3430.7
-     -
-     -
-
-The extracted ``mim_load`` holds the eight units and 67.36 fF of wiring
-capacitance on TOP (65.40 fF to BOTTOM and 1.96 fF to the substrate). With
-998.56 fF from the units this gives 1065.92 fF at tt, the figure measured.
-The ss_hot and ff_cold figures follow in the same way from the kit's high and
-low cap corners (2.23 fF/µm² with 0.245 µm of growth, 1.78 fF/µm² with
-0.055 µm).
-
-About 36.4 fF of that wiring capacitance is Magic's overlap of metal4 on
-metal3 (84.03 aF/µm²) over the cap contact of each unit (54.17 µm² a unit).
-A Magic extraction of one generator unit alone gave 5.87 fF between its plates
-besides the device. In silicon the cap's top plate (capm) lies between metal3
-and metal4, so this part is counted on top of the kit device, and the
-extracted load reads about 3.6 % high at tt. In ``mim_load_pair`` the members
-carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
-difference of 0.19 fF is the mismatch measured.
 
 pnp array
 ---------
@@ -481,39 +388,8 @@ Matched set
 The array declares its devices as one set of kind ``pnp``, told apart by the
 emitter, with each member's emitter, base and collector nets.
 
-Cell gm_bias_pnp
+Emitter voltages
 ~~~~~~~~~~~~~~~~
-
-``gm_bias_pnp`` holds the 1:8 pnps of the bias core. Q1 and Q8 are
-``pnp_05v5_W0p68L0p68`` with base and collector on VSS, and the layout reads
-their unit counts from the netlist.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Units
-     - Emitter
-     - Pattern
-     - Size (µm)
-   * - Q1
-     - 1
-     - E1
-     - ``BBB/BAB/BBB`` (``A`` is Q1)
-     - 18.86 × 18.86
-   * - Q8
-     - 8
-     - E8
-     -
-     -
-
-The ``gm_bias_pnp`` block of the ``match`` testbench forces 1 µA into E1
-and 8 µA into E8, so every unit carries the same current, and prints both
-emitter voltages. With base and collector on VSS these are V_BE. The 0.1 %
-limit is about 0.74 mV at tt. Because ΔI/I = exp(ΔV/(n_F V_T)) - 1 with the
-kit's n_F of 1.028, the limit stands for a current error of 2.8 % at tt,
-2.1 % at ss_hot and 4.2 % at ff_cold. A Q8 of seven units
-(``tests/cases/pnp/seven_units.spice``) reads 0.50 % at tt.
 
 The emitter voltages were checked by hand at tt on the schematic
 (``tests/cases/pnp/delta_vbe.sp``, 1 µA into each emitter). The run gave
@@ -522,145 +398,258 @@ comes from the model. n_F = 1.028 gives 55.29 mV, the base charge from
 I_KF = 33 µA and V_AR = 4.3 V adds 1.26 mV, and r_E = 219 Ω adds 0.19 mV,
 which gives 56.74 mV. The test holds the run within 0.5 % of that figure.
 
-``signoff run`` on a configuration with only ``gm_bias_pnp``, extracted with
-``parasitics = "c"`` and the block above as its ``match`` deck, gave SIGNOFF
-PASS. LVS
-matched one unit of Q1 and eight of Q8 and dropped the 16 dummies.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - V_BE of Q1 and of Q8 (V)
-     - 0.742548
-     - 0.644837
-     - 0.849632
-   * - systematic mismatch (%)
-     - 0.000000
-     - 0.000000
-     - 0.000000
-   * - area (µm²)
-     - 355.70
-     -
-     -
-
-The cell needs ``parasitics = "c"``. With ``"rc"`` Magic's resistance
-extraction changed the circuit (``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in
-the schematic``). With capacitance only, the units of Q1 and Q8 differ in
-nothing, so the figure reads zero and shows that the unit counts and the
-emitter routing are right.
-
 Cells of gm_cell
 ----------------
 
-``design/gm_cell/layout.py`` places a pair inside a guard ring for each MOS
-cell, with the sizes read from the xschem netlist by instance name.
-``gm_bias_pnp`` is the pnp array described above.
+``design/gm_cell/layout.py`` draws each matched group of the core and the load
+capacitor as a primitive cell of its own, with the sizes read from the cell's
+xschem netlist by instance name. The core schematic places the cells, so the
+study and the layout read one set of sizes. Each side's output mirrors are one
+cell placed twice.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Primitive
      - Devices
-     - Unit W / L (µm)
+     - Unit (µm)
      - Units each
      - Pattern
      - Ports
+     - Size (µm)
    * - ``gm_input_pair``
+     - pair
      - M1A, M1B (nfet_01v8)
-     - 2.8 / 8.4
+     - W 2.8, L 8.4
      - 2
      - ``ABBA``
      - XA XB INP INN VSS
+     - 59.42 × 9.87
    * - ``gm_regulator_pair``
+     - pair
      - M3A, M3B (nfet_01v8)
-     - 12.5 / 8
+     - W 12.5, L 8
      - 8
      - ``ABBAABBAABBAABBA``
      - YA YB VCON XA XB VSS
+     - 163.22 × 20.17
+   * - ``gm_pmos_mirror``
+     - cascode mirror
+     - M2, M4, M9 with cascodes M6, M7 (pfet_01v8_lvt)
+     - W 8.5, L 10 (cascodes W 4, L 1)
+     - 2
+     - ``ABCCBA``
+     - Y VCP X P Q OUT N VDD
+     - 92.43 × 25.06
+   * - ``gm_nmos_mirror``
+     - cascode mirror
+     - M10, M11 with cascode M12 (nfet_01v8)
+     - W 4, L 10 (cascode W 4, L 1)
+     - 2
+     - ``ABBA``
+     - VCN N R OUT VSS
+     - 70.22 × 18.36
+   * - ``gm_io_sources``
+     - pair
+     - M5A, M5B, M5R (pfet_01v8)
+     - W 3.3, L 20
+     - 2
+     - ``ABCCBA``
+     - G5 SA SB SR VDD
+     - 171.23 × 10.72
    * - ``gm_cm_sense``
+     - resistor string
      - R1_1 to R1_18, R2_1 to R2_18 (res_high_po_0p35)
-     - 0.35 / 27
+     - L 27
      - 18
      - ``ABBA`` nine times
      - A B C VSS
+     - 33.18 × 33.23
+   * - ``gm_bias_pnp``
+     - pnp array
+     - Q1, Q8 (pnp_05v5_W0p68L0p68)
+     -
+     - 1 and 8
+     - ``BBB/BAB/BBB``
+     - E1 E8 VSS
+     - 18.86 × 18.86
+   * - ``mim_load``
+     - MiM array
+     - C1 (cap_mim_m3_1)
+     - W 7.75, L 7.75
+     - 8
+     - ``AAAA/AAAA``
+     - TOP BOTTOM
+     - 58.07 × 38.24
+   * - ``mim_load_pair``
+     - MiM array
+     - C1A, C1B (cap_mim_m3_1)
+     - W 7.75, L 7.75
+     - 8
+     - ``ABBA/BAAB/ABBA/BAAB``
+     - TOPA TOPB BOTTOM
+     - 58.84 × 58.30
 
-The sizes of the pairs come from the half-circuit study. M1 has W/L = 2/3
-(47 µm² each) and M3 has W/L = 12.5 (800 µm² each), for weak inversion at
-Io = 1.4 µA.
+The sizes of the MOS cells come from the half-circuit study. Over its units
+M1 has W/L = 2/3 (47 µm² each) and M3 has W/L = 12.5 (800 µm² each), for
+weak inversion at Io = 1.4 µA. The pMOS mirror sits in an n-tap ring on VDD and its M2 has a
+dummy cascode over each unit, because its drain goes straight to X.
 
-``gm_cm_sense`` is the sense string of the common-mode feedback. R1 runs from A
-to the centre tap C and R2 from C to B, each of 18 segments in series. ngspice
-runs of single segments 10 µm and 30 µm long at tt gave 963 Ω + 995 Ω/µm × L a
-segment, so each resistor is 500.9 kΩ at tt, within the 500 kΩ to 1 MΩ that the
-plan allows until the whole-cell schematic sets it. The 38 segments with the
-dummies make one row, and the cell is 33.18 µm × 33.23 µm.
+``gm_cm_sense`` is the sense string of the common-mode feedback. R1 runs from
+A to the centre tap C and R2 from C to B, each of 18 segments in series.
+ngspice runs of single segments 10 µm and 30 µm long at tt gave 963 Ω +
+995 Ω/µm × L a segment, so each resistor is 500.9 kΩ at tt, within the
+500 kΩ to 1 MΩ that the plan allows until the whole-cell schematic sets it.
+The kit's resistor corners give 570 kΩ at ss_hot and 430 kΩ at ff_cold.
 
-Sign-off
-~~~~~~~~
+``gm_bias_pnp`` holds the 1:8 pnps of the bias core, with base and collector
+on VSS. ``mim_load`` is the 1 pF load that the testbenches of ``gm_cell`` put
+on each output, bottom plate to VSS. ``mim_load_pair`` is the matched load of
+a differential output, and each of its members is the same capacitor as
+``mim_load``.
 
-``signoff run signoff/primitives.toml`` gave SIGNOFF PASS with the figures
-below, on 2026-12-21 in the run that ``make test`` makes, with the sizes of the
-half-circuit study.
+Match testbench
+---------------
+
+``benches/match.sp`` biases every matched set as the core uses it, with equal
+terminal voltages for the members, and prints one ``match CELL SET MEMBER
+VALUE`` line a member. ``python3 -m cuecell.match`` reads the declarations of
+the cells it is given and prints each set's 100 (max - min) / mean of the
+magnitudes and the worst of them as ``systematic_mismatch_pct``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Set
+     - Bias
+     - Value printed
+   * - M1 (``gm_input_pair``)
+     - INP = INN = 1.0 V, drains at 0.1 V
+     - drain current
+   * - M3 (``gm_regulator_pair``)
+     - sources at 0.1 V, drains at 0.6 V, VCON at 0.624 V (about 1.4 µA a
+       member at tt)
+     - drain current
+   * - M2_M4_M9 (``gm_pmos_mirror``)
+     - Y at 1.0 V, X, P, Q and the cascode drains at 0.9 V, so the cascodes
+       carry nothing
+     - drain current
+   * - M6_M7 (``gm_pmos_mirror``, a second copy)
+     - Y at VDD, P and Q at 1.2 V, cascode drains at 0.6 V, VCP at 0.56 V
+     - cascode drain current
+   * - M10_M11 (``gm_nmos_mirror``)
+     - N, R and the cascode drain at 0.7 V
+     - drain current
+   * - M5 (``gm_io_sources``)
+     - G5 at 0.45 V (about 1.2 µA a member at tt), drains at 1.2 V
+     - drain current
+   * - R (``gm_cm_sense``)
+     - 1 µA into A, B at 0.5 V, C open
+     - (V(A) - V(C)) / I and (V(C) - V(B)) / I in ohms
+   * - Q (``gm_bias_pnp``)
+     - 1 µA into E1 and 8 µA into E8, so every unit carries the same current
+     - emitter voltage, which is V_BE
+   * - C1 (``mim_load_pair``)
+     - both top plates driven by one 1 V source at 1 MHz through a 0 V source
+       each, bottom plate on VSS
+     - |i| / (2 pi f v) in pF
+
+``mim_load`` is driven as the pair is and printed as ``mim_load_pf``. It
+declares no matched set, so the post script does not read it.
+
+The 0.1 % limit on V_BE is about 0.74 mV at tt. Since ΔI/I = exp(ΔV/(n_F V_T))
+- 1 with the kit's n_F of 1.028, it stands for a current error of 2.8 % at tt,
+2.1 % at ss_hot and 4.2 % at ff_cold. A Q8 of seven units
+(``tests/cases/pnp/seven_units.spice``) reads 0.50 % at tt.
+
+The deck is tested on ideal stand-ins of all nine cells
+(``tests/cases/match/reference``), each member a resistor or a capacitor of a
+value that the test sets. Every printed value agrees with the hand value
+within 0.001 %, with the members of every set unequal in one order and then
+in the other, and the worst set is the one with the largest step. The pnp
+lines are also run on the kit model with eight and with seven units of Q8.
+ngspice prints six significant digits, so a set that matches to better than
+about 0.001 % reads 0.
+
+Sign-off
+--------
+
+``signoff run signoff/primitives.toml`` gave SIGNOFF PASS with the figures
+below on 2026-12-22, in the run that ``make test`` makes. Every MOS cell and
+``gm_cm_sense`` is extracted with wire resistance (``parasitics = "rc"``).
+``gm_bias_pnp`` and the MiM cells are extracted with capacitance only, because
+Magic's resistance extraction changed the pnp array's circuit
+(``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in the schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Systematic mismatch (%)
      - tt
      - ss_hot
      - ff_cold
-   * - systematic mismatch, gm_input_pair (%)
+   * - M1, ``gm_input_pair``
      - 0.020623
      - 0.016397
      - 0.028276
-   * - systematic mismatch, gm_regulator_pair (%)
+   * - M3, ``gm_regulator_pair``
      - 0.001416
      - 0.001886
      - 0.000479
-   * - area, gm_input_pair (µm²)
-     - 586.48
-     -
-     -
-   * - area, gm_regulator_pair (µm²)
-     - 3292.1
-     -
-     -
+   * - M2_M4_M9, ``gm_pmos_mirror``
+     - 0.015978
+     - 0.014968
+     - 0.017096
+   * - M6_M7, ``gm_pmos_mirror``
+     - 0.007178
+     - 0.007732
+     - 0.005674
+   * - M10_M11, ``gm_nmos_mirror``
+     - 0.005312
+     - 0.003743
+     - 0.006601
+   * - M5, ``gm_io_sources``
+     - 0.008338
+     - 0.009177
+     - 0.007877
+   * - R, ``gm_cm_sense``
+     - 0.000000
+     - 0.000000
+     - 0.000000
+   * - Q, ``gm_bias_pnp``
+     - 0.000000
+     - 0.000000
+     - 0.000000
+   * - C1, ``mim_load_pair``
+     - 0.017676
+     - 0.014795
+     - 0.019708
+   * - worst (``systematic_mismatch_pct``)
+     - 0.020623
+     - 0.016397
+     - 0.028276
 
-The ``match`` testbench biases the input pair at INP = INN = 1.0 V with both
-drains at 0.1 V, and the regulator pair with both sources at 0.1 V, both
-drains at 0.6 V and VCON at 0.624 V (about Io = 1.4 µA a member at tt). It prints
-each member's drain current, and ``python3 -m cuecell.match`` prints the worst
-of 100 (max - min) / mean over every set. ngspice prints six significant
-digits, so a set that matches to better than about 0.001 % reads 0.
+``mim_load_pf`` read 1.06592, 1.20769 and 0.93483 pF at tt, ss_hot and
+ff_cold. The extracted R1 and R2 of ``gm_cm_sense`` read 501.648, 570.404 and
+430.472 kΩ, about 0.77 kΩ above the schematic at tt, which is about 43 Ω a
+segment of contact and wire resistance and the same in both members. The
+pnp units of Q1 and Q8 differ in nothing once extracted with capacitance only,
+so that figure shows only that the unit counts and the emitter routing are
+right.
 
-For ``gm_cm_sense`` the testbench drives 1 µA into A, holds B at 0.5 V and
-leaves C open. It prints each member's resistance in ohms, (V(A) - V(C)) / I
-for R1 and (V(C) - V(B)) / I for R2, with I read from the source at B. A
-signoff run of a configuration holding ``gm_cm_sense`` alone, with
-``parasitics = "c"`` because the cell has no MOS, gave SIGNOFF PASS with the
-figures below. Without wire resistance the two members differ only in their
-segments, which the extraction gives the same length, so the mismatch reads 0.
+The extracted ``mim_load`` holds the eight units and 67.36 fF of wiring
+capacitance on TOP (65.40 fF to BOTTOM and 1.96 fF to the substrate). With
+998.56 fF from the units this gives 1065.92 fF at tt, the figure measured.
+The ss_hot and ff_cold figures follow in the same way from the kit's high and
+low cap corners (2.23 fF/µm² with 0.245 µm of growth, 1.78 fF/µm² with
+0.055 µm).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - R1 and R2, gm_cm_sense (kΩ)
-     - 500.882
-     - 569.638
-     - 429.706
-   * - systematic mismatch, gm_cm_sense (%)
-     - 0
-     - 0
-     - 0
-   * - area, gm_cm_sense (µm²)
-     - 1102.6
-     -
-     -
+About 36.4 fF of that wiring capacitance is Magic's overlap of metal4 on
+metal3 (84.03 aF/µm²) over the cap contact of each unit (54.17 µm² a unit).
+A Magic extraction of one generator unit alone gave 5.87 fF between its plates
+besides the device. Over the cap the top plate (capm) lies between metal3
+and metal4, so this part is most likely counted on top of the kit device, and
+the extracted load then reads about 3.6 % high at tt. In ``mim_load_pair`` the members
+carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
+difference of 0.19 fF is the mismatch measured.

@@ -26,7 +26,7 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 
 | Path | Contents |
 |---|---|
-| `cuecell/` | primitives (`pair.py`, `guard_ring.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
+| `cuecell/` | primitives (`pair.py`, `mirror.py`, `resistor.py`, `mim.py`, `pnp.py`, `guard_ring.py`) and the cells built from them (`cells.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
 | `design/gm_cell/` | xschem schematics and symbols, `params.spice` with the operating values (VCM, Io, VCON_MIN, VCON_MAX, cascode biases), and `layout.py`, which places the primitives of each cell |
 | `benches/` | ngspice testbenches: `match.sp`, which signoff runs, and `core/`, the half-circuit study's |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
