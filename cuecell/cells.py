@@ -14,11 +14,7 @@ def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
     """A common-centroid pair of schematic devices inside a guard ring tied to its rail."""
     if len(members) < 2:
         raise ParameterError("members", f"{cell} needs at least two matched devices")
-    chosen = {}
-    for letter, name in members.items():
-        if name not in devices:
-            raise ParameterError("members", f"{cell} has no device {name} in its schematic")
-        chosen[letter] = devices[name]
+    chosen = schematic_devices(cell, devices, members)
     first = next(iter(chosen.values()))
     for letter, device in chosen.items():
         if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
@@ -48,11 +44,7 @@ def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
 def mirror_in_ring(cell, devices, ports, members, cascodes, rail, set_names, pattern=None):
     """A cascode mirror of schematic devices inside a guard ring tied to its rail."""
     def unit_of(names, parameter):
-        chosen = []
-        for name in names:
-            if name not in devices:
-                raise ParameterError(parameter, f"{cell} has no device {name} in its schematic")
-            chosen.append(devices[name])
+        chosen = list(schematic_devices(cell, devices, dict(enumerate(names)), parameter).values())
         first = chosen[0]
         for device in chosen:
             if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
@@ -91,6 +83,16 @@ def ring_around(script, array, rail):
     ring.draw(script)
     for track in array.tracks[rail]:
         ring.strap(script, track)
+
+
+def schematic_devices(cell, devices, members, parameter="members"):
+    """The schematic devices that members names, by their letters."""
+    chosen = {}
+    for letter, name in members.items():
+        if name not in devices:
+            raise ParameterError(parameter, f"{cell} has no device {name} in its schematic")
+        chosen[letter] = devices[name]
+    return chosen
 
 
 def write_declaration(declaration, path):

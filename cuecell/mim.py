@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from .cells import schematic_devices
 from .kit import DEVICE_GRID, ParameterError, to_dbu
 from .magic import TclScript
 from .pair import bounding_box, parse_pattern
@@ -227,11 +228,7 @@ def mim_array(cell, devices, ports, members, pattern, bottom, set_name, device="
     mim(device)
     if not members:
         raise ParameterError("members", f"{cell} needs at least one capacitor")
-    chosen = {}
-    for letter, name in members.items():
-        if name not in devices:
-            raise ParameterError("members", f"{cell} has no device {name} in its schematic")
-        chosen[letter] = devices[name]
+    chosen = schematic_devices(cell, devices, members)
     first = next(iter(chosen.values()))
     for capacitor in chosen.values():
         if capacitor.model != device:

@@ -264,7 +264,7 @@ def bounding_box(rects):
             max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-def parse_pattern(pattern, devices, kind=Terminals):
+def parse_pattern(pattern, devices, kind=Terminals, parameter="devices", noun="device"):
     if not isinstance(pattern, str) or not pattern:
         raise ParameterError("pattern", "an empty pattern")
     rows = pattern.split("/")
@@ -277,13 +277,13 @@ def parse_pattern(pattern, devices, kind=Terminals):
     letters = set(pattern) - {"/"}
     unknown = sorted(letters - set(devices))
     if unknown:
-        raise ParameterError("pattern", f"letter {', '.join(unknown)} of '{pattern}' has no device")
+        raise ParameterError("pattern", f"letter {', '.join(unknown)} of '{pattern}' has no {noun}")
     unused = sorted(set(devices) - letters)
     if unused:
-        raise ParameterError("devices", f"device {', '.join(unused)} has no unit in '{pattern}'")
+        raise ParameterError(parameter, f"{noun} {', '.join(unused)} has no unit in '{pattern}'")
     for letter, terminals in devices.items():
         if not isinstance(terminals, kind):
-            raise ParameterError("devices", f"device {letter} needs {kind.__name__}")
+            raise ParameterError(parameter, f"{noun} {letter} needs {kind.__name__}")
 
     centroids = {}
     for letter in sorted(letters):

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from .cells import schematic_devices
 from .kit import MOS, ParameterError
 from .magic import TclScript
 from .pair import MARGIN, STRIP, TRACK, TRACK_PITCH, VIA, VIA_PAD, parse_pattern, via
@@ -274,11 +275,7 @@ def pnp_array(cell, devices, ports, members, pattern, rail, set_name):
     """A pnp array of schematic devices, with the unit counts checked against the schematic."""
     if not isinstance(members, dict) or len(members) < 2:
         raise ParameterError("members", f"{cell} needs at least two matched devices")
-    chosen = {}
-    for letter, name in members.items():
-        if name not in devices:
-            raise ParameterError("members", f"{cell} has no device {name} in its schematic")
-        chosen[letter] = devices[name]
+    chosen = schematic_devices(cell, devices, members)
     first = next(iter(chosen.values()))
     for device in chosen.values():
         if device.model != first.model:

@@ -2,11 +2,11 @@ import itertools
 import re
 from collections import Counter
 from dataclasses import dataclass
-from fractions import Fraction
 
 from .guard_ring import GuardRing
 from .kit import DBU_UM, DEVICE_GRID, ParameterError, to_dbu
 from .magic import TclScript
+from .pair import parse_pattern
 
 MODEL_PREFIX = "sky130_fd_pr__"
 NAME = re.compile(r"[A-Za-z_][\w\[\]]*")
@@ -93,7 +93,7 @@ class ResistorString:
             raise ParameterError("rail", f"{rail!r} is not a net name; a rail net is needed for the dummies")
         self.rail = rail
         self.resistors = check_resistors(resistors, rail)
-        self.rows = parse_rows(pattern, self.resistors)
+        self.rows = parse_pattern(pattern, self.resistors, Resistor, "resistors", "resistor")
         for letter, resistor in self.resistors.items():
             units = self.units(letter)
             if units != resistor.segments:
@@ -357,39 +357,6 @@ def check_taps(taps, resistors):
     if len(set(chosen)) != len(chosen):
         raise ParameterError("taps", "a tap is named twice")
     return tuple(chosen)
-
-
-def parse_rows(pattern, resistors):
-    if not isinstance(pattern, str) or not pattern:
-        raise ParameterError("pattern", "an empty pattern")
-    rows = pattern.split("/")
-    if any(not re.fullmatch(r"[A-Z]+", row) for row in rows):
-        raise ParameterError("pattern", f"'{pattern}' must be rows of capital letters joined by '/'")
-    if len({len(row) for row in rows}) != 1:
-        raise ParameterError("pattern", f"rows of '{pattern}' differ in length")
-    if "D" in pattern:
-        raise ParameterError("pattern", "'D' is the dummy, which is placed automatically")
-    letters = set(pattern) - {"/"}
-    unknown = sorted(letters - set(resistors))
-    if unknown:
-        raise ParameterError("pattern", f"letter {', '.join(unknown)} of '{pattern}' has no resistor")
-    unused = sorted(set(resistors) - letters)
-    if unused:
-        raise ParameterError("pattern", f"resistor {', '.join(unused)} has no segment in '{pattern}'")
-
-    centroids = {}
-    for letter in sorted(letters):
-        places = [(column, row) for row, text in enumerate(rows) for column, found in enumerate(text)
-                  if found == letter]
-        centroids[letter] = (Fraction(sum(p[0] for p in places), len(places)),
-                             Fraction(sum(p[1] for p in places), len(places)))
-    first = next(iter(centroids.values()))
-    for letter, centroid in centroids.items():
-        if centroid != first:
-            raise ParameterError(
-                "pattern", f"the centroid of {letter} in '{pattern}' is at "
-                f"({float(centroid[0])}, {float(centroid[1])}), not at ({float(first[0])}, {float(first[1])})")
-    return rows
 
 
 def chain(devices, name, first, last, rail, parallel=False):

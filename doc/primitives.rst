@@ -391,7 +391,7 @@ emitter, with each member's emitter, base and collector nets.
 Emitter voltages
 ~~~~~~~~~~~~~~~~
 
-The emitter voltages were checked by hand at tt on the schematic
+The emitter voltages were compared with a hand calculation at tt on the schematic
 (``tests/cases/pnp/delta_vbe.sp``, 1 µA into each emitter). The run gave
 V_BE1 - V_BE8 = 56.70 mV, against 53.78 mV for V_T ln 8. The difference
 comes from the model. n_F = 1.028 gives 55.29 mV, the base charge from
@@ -499,8 +499,9 @@ dummy cascode over each unit, because its drain goes straight to X.
 ``gm_cm_sense`` is the sense string of the common-mode feedback. R1 runs from
 A to the centre tap C and R2 from C to B, each of 18 segments in series.
 ngspice runs of single segments 10 µm and 30 µm long at tt gave 963 Ω +
-995 Ω/µm × L a segment, so each resistor is 500.9 kΩ at tt, within the
-500 kΩ to 1 MΩ that the plan allows until the whole-cell schematic sets it.
+995 Ω/µm × L a segment, so each resistor is 500.9 kΩ at tt, at the low end of
+the 500 kΩ to 1 MΩ chosen for the sense resistors until the whole-cell
+schematic sizes them.
 The kit's resistor corners give 570 kΩ at ss_hot and 430 kΩ at ff_cold.
 
 ``gm_bias_pnp`` holds the 1:8 pnps of the bias core, with base and collector

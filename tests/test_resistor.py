@@ -110,7 +110,7 @@ def test_segment_count_off_the_pattern_fails(nets):
 
 
 def test_resistor_without_segment_fails():
-    refused("pattern", make_string, resistors={**TWO, "C": Resistor("R3", ("B", "E"))})
+    refused("resistors", make_string, resistors={**TWO, "C": Resistor("R3", ("B", "E"))})
 
 
 # resistors and rail
