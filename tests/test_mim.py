@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 from cuecell import magic
-from cuecell.__main__ import main
 from cuecell.kit import ParameterError
 from cuecell.magic import TclScript
 from cuecell.mim import MIMS, MimArray, Plates, mim_array, unit_shapes
@@ -216,20 +215,9 @@ def test_one_capacitor_declares_no_matched_set():
     ("other_model", "members"),
     ("absent", "cell"),
 ])
-def test_layout_command_stops_before_magic(cell, parameter, tmp_path, monkeypatch, capsys):
-    def start(script, run_dir):
-        raise AssertionError(f"magic was started for {script.cell}")
-
-    monkeypatch.setattr(magic, "run", start)
-    out = tmp_path / "out"
-    out.mkdir()
-
-    status = main(["layout", cell, "--script", str(CASES / "layout.py"),
-                   "--netlist", str(CASES / "cells.spice"), "--out", str(out)])
-
-    assert status == 1
-    assert capsys.readouterr().err.startswith(f"cuecell: {parameter}: ")
-    assert list(out.iterdir()) == []
+def test_layout_command_stops_before_magic(cell, parameter, layout_refusal):
+    message = layout_refusal(cell, CASES / "layout.py", CASES / "cells.spice")
+    assert message.startswith(f"cuecell: {parameter}: ")
 
 
 # magic runs

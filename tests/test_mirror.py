@@ -200,20 +200,9 @@ def test_small_mirror_builds_clean_in_magic(rail, model, tmp_path):
     ("short_cascode", "cascodes"),
     ("odd_ratio", "members"),
 ])
-def test_layout_command_stops_before_magic(cell, parameter, tmp_path, monkeypatch, capsys):
-    def start(script, run_dir):
-        raise AssertionError(f"magic was started for {script.cell}")
-
-    monkeypatch.setattr(magic, "run", start)
-    out = tmp_path / "out"
-    out.mkdir()
-
-    status = main(["layout", cell, "--script", str(CASES / "layout.py"),
-                   "--netlist", str(CASES / "mirrors.spice"), "--out", str(out)])
-
-    assert status == 1
-    assert capsys.readouterr().err.startswith(f"cuecell: {parameter}: ")
-    assert list(out.iterdir()) == []
+def test_layout_command_stops_before_magic(cell, parameter, layout_refusal):
+    message = layout_refusal(cell, CASES / "layout.py", CASES / "mirrors.spice")
+    assert message.startswith(f"cuecell: {parameter}: ")
 
 
 def test_layout_command_draws_the_demo_mirror(tmp_path):

@@ -3,8 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
-from cuecell.__main__ import main
 from cuecell.cells import pair_in_ring
 from cuecell.guard_ring import MIN_CLEARANCE, GuardRing
 from cuecell.kit import DBU_UM, ParameterError
@@ -217,17 +215,6 @@ def test_good_pair_declares_one_matched_set(devices, told_apart_by):
     ("odd_width", "w"),
     ("absent", "cell"),
 ])
-def test_layout_command_stops_before_magic(cell, parameter, tmp_path, monkeypatch, capsys):
-    def start(script, run_dir):
-        raise AssertionError(f"magic was started for {script.cell}")
-
-    monkeypatch.setattr(magic, "run", start)
-    out = tmp_path / "out"
-    out.mkdir()
-
-    status = main(["layout", cell, "--script", str(CASES / "layout.py"),
-                   "--netlist", str(CASES / "pairs.spice"), "--out", str(out)])
-
-    assert status == 1
-    assert capsys.readouterr().err.startswith(f"cuecell: {parameter}: ")
-    assert list(out.iterdir()) == []
+def test_layout_command_stops_before_magic(cell, parameter, layout_refusal):
+    message = layout_refusal(cell, CASES / "layout.py", CASES / "pairs.spice")
+    assert message.startswith(f"cuecell: {parameter}: ")

@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 from cuecell import magic
-from cuecell.__main__ import main
 from cuecell.kit import ParameterError
 from cuecell.magic import TclScript
 from cuecell.netlist import Device, netlist
@@ -181,20 +180,9 @@ def test_good_schematic_declares_the_pnp_set():
 
 
 @pytest.mark.parametrize("cell", ["seven_units", "two_singles", "mixed_sizes"])
-def test_layout_command_stops_before_magic(cell, tmp_path, monkeypatch, capsys):
-    def start(script, run_dir):
-        raise AssertionError(f"magic was started for {script.cell}")
-
-    monkeypatch.setattr(magic, "run", start)
-    out = tmp_path / "out"
-    out.mkdir()
-
-    status = main(["layout", cell, "--script", str(CASES / "layout.py"),
-                   "--netlist", str(CASES / "bias_pnp.spice"), "--out", str(out)])
-
-    assert status == 1
-    assert re.match(r"cuecell: (pattern|members): ", capsys.readouterr().err)
-    assert list(out.iterdir()) == []
+def test_layout_command_stops_before_magic(cell, layout_refusal):
+    message = layout_refusal(cell, CASES / "layout.py", CASES / "bias_pnp.spice")
+    assert re.match(r"cuecell: (pattern|members): ", message)
 
 
 # kit cells

@@ -313,20 +313,9 @@ def test_schematic_parallel_resistor():
     ("odd_length", "length"),
     ("stray_port", "taps"),
 ])
-def test_layout_command_stops_before_magic(cell, parameter, tmp_path, monkeypatch, capsys):
-    def start(script, run_dir):
-        raise AssertionError(f"magic was started for {script.cell}")
-
-    monkeypatch.setattr(magic, "run", start)
-    out = tmp_path / "out"
-    out.mkdir()
-
-    status = main(["layout", cell, "--script", str(CASES / "layout.py"),
-                   "--netlist", str(CASES / "strings.spice"), "--out", str(out)])
-
-    assert status == 1
-    assert capsys.readouterr().err.startswith(f"cuecell: {parameter}: ")
-    assert list(out.iterdir()) == []
+def test_layout_command_stops_before_magic(cell, parameter, layout_refusal):
+    message = layout_refusal(cell, CASES / "layout.py", CASES / "strings.spice")
+    assert message.startswith(f"cuecell: {parameter}: ")
 
 
 # magic runs
