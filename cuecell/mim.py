@@ -89,12 +89,7 @@ class MimArray:
             if plates.top in tops:
                 raise ParameterError("capacitors", f"two capacitors share the top net {plates.top}")
             tops.append(plates.top)
-        try:
-            self.rows = parse_pattern(pattern, capacitors, Plates)
-        except ParameterError as error:
-            if error.parameter != "devices":
-                raise
-            raise ParameterError("capacitors", str(error).partition(": ")[2]) from None
+        self.rows = parse_pattern(pattern, capacitors, Plates, "capacitors", "capacitor")
 
         self.capacitors = dict(capacitors)
         self.bottom = bottom
