@@ -11,6 +11,8 @@ from cuecell.kit import mos
 from cuecell.magic import MagicError, TclScript
 from cuecell.netlist import Device
 
+from magfile import read_mag
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tcl"
 PORTS = ("DA", "DB", "GA", "GB", "VSS")
@@ -68,16 +70,6 @@ def test_every_device_kind_builds_clean(model, pattern, tmp_path):
     pads = [rect for rect in layers["metal1"] if rect[3] <= channel[1]]
     assert min(rect[1] for rect in pads) == channel[1] - kind.pad_far
     assert max(rect[3] for rect in pads) == channel[1] - kind.pad_near
-
-
-def read_mag(path):
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        if line.startswith("<< "):
-            layer = line[3:-3]
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(value) for value in line.split()[1:]))
-    return layers
 
 
 def test_unknown_layer_fails_with_magics_message(tmp_path):

@@ -15,6 +15,8 @@ from cuecell.mim import MIMS, MimArray, Plates, mim_array, unit_shapes
 from cuecell.netlist import Device
 from cuecell.spice import CORNERS, assemble, run
 
+from magfile import read_mag
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim"
 PAIR = {"A": Plates("C1A", "TOPA", "BOTTOM"), "B": Plates("C1B", "TOPB", "BOTTOM")}
@@ -221,16 +223,6 @@ def test_layout_command_stops_before_magic(cell, parameter, layout_refusal):
 
 
 # magic runs
-
-def read_mag(path):
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        if line.startswith("<< "):
-            layer = line[3:-3]
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(value) for value in line.split()[1:]))
-    return layers
-
 
 def extent(rects):
     return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))

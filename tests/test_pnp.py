@@ -16,6 +16,8 @@ from cuecell.pair import Terminals
 from cuecell.pnp import PNP, PnpArray, PnpTerminals, centred_pattern, pnp_array
 from cuecell.spice import CORNERS, assemble, run
 
+from magfile import read_mag
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pnp"
 SMALL = "pnp_05v5_W0p68L0p68"
@@ -188,14 +190,7 @@ def test_layout_command_stops_before_magic(cell, layout_refusal):
 # kit cells
 
 def kit_layers(model):
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/mag" / f"{PNP[model].kit_cell}.mag"
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        if line.startswith("<< "):
-            layer = line[3:-3]
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(value) for value in line.split()[1:]))
-    return layers
+    return read_mag(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/mag" / f"{PNP[model].kit_cell}.mag")
 
 
 def runs(rects, y):

@@ -14,6 +14,8 @@ from cuecell.magic import MagicError, TclScript
 from cuecell.netlist import Device, read_devices
 from cuecell.resistor import RESISTORS, Resistor, ResistorString, string_in_ring
 
+from magfile import read_mag
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "resistor"
 TWO = {"A": Resistor("R1", ("A", "N1", "C")), "B": Resistor("R2", ("C", "N3", "B"))}
@@ -326,16 +328,6 @@ def test_small_string_builds_clean(tmp_path):
     assert status == 0
     assert (tmp_path / "demo" / "demo_string.gds").stat().st_size > 0
     assert (tmp_path / "demo" / "demo_string.matched.json").is_file()
-
-
-def read_mag(path):
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        if line.startswith("<< "):
-            layer = line[3:-3]
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(value) for value in line.split()[1:]))
-    return layers
 
 
 @pytest.mark.parametrize("device", sorted(RESISTORS))
