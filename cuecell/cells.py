@@ -76,10 +76,13 @@ def mirror_in_ring(cell, devices, ports, members, cascodes, rail, set_names, pat
     return script, declaration
 
 
-def ring_around(script, array, rail):
+def ring_around(script, array, rail, tap=None, clearance=RING_CLEARANCE):
+    """A guard ring on the rail around an array, strapped to each of its rail tracks."""
+    if tap is None:
+        tap = "p" if array.mos.polarity == "n" else "n"
     box = tuple((value + offset) * DBU_UM for value, offset in
-                zip(array.bbox, (-RING_CLEARANCE, -RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE)))
-    ring = GuardRing(box, "p" if array.mos.polarity == "n" else "n", rail, enclose=array.bbox)
+                zip(array.bbox, (-clearance, -clearance, clearance, clearance)))
+    ring = GuardRing(box, tap, rail, enclose=array.bbox)
     ring.draw(script)
     for track in array.tracks[rail]:
         ring.strap(script, track)

@@ -1,7 +1,7 @@
 from fractions import Fraction
 
 from .kit import DEVICE_GRID, ParameterError, mos, to_dbu
-from .pair import Row, Terminals, draw_rows, parse_pattern
+from .pair import Row, Terminals, draw_rows, label_tracks, parse_pattern
 
 
 class CascodeMirror:
@@ -98,11 +98,7 @@ class CascodeMirror:
         return self.tracks
 
     def label(self, script, order):
-        missing = [net for net in order if net not in self.tracks]
-        if missing:
-            raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this mirror")
-        for index, net in enumerate(order, start=1):
-            script.port(net, "metal2", self.tracks[net][0], index)
+        label_tracks(script, self.tracks, order, "mirror")
 
 
 def checked_unit(parameter, unit):

@@ -115,12 +115,7 @@ class CommonCentroidPair:
         return self.tracks
 
     def label(self, script, order):
-        """Label each net on its first track, with ports numbered in the given order."""
-        missing = [net for net in order if net not in self.tracks]
-        if missing:
-            raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this array")
-        for index, net in enumerate(order, start=1):
-            script.port(net, "metal2", self.tracks[net][0], index)
+        label_tracks(script, self.tracks, order, "array")
 
 
 def draw_rows(script, rows, rail):
@@ -252,6 +247,15 @@ def draw_rows(script, rows, rail):
         well = (x1 - NWELL_ENCLOSURE, y1 - NWELL_ENCLOSURE, x2 + NWELL_ENCLOSURE, y2 + NWELL_ENCLOSURE)
         paint("nwell", well)
     return result, bounding_box([rect for _, rect in painted] + [(left_edge, y, right_edge, 0)])
+
+
+def label_tracks(script, tracks, order, what):
+    """Label each net on its first track, with ports numbered in the given order."""
+    missing = [net for net in order if net not in tracks]
+    if missing:
+        raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this {what}")
+    for index, net in enumerate(order, start=1):
+        script.port(net, "metal2", tracks[net][0], index)
 
 
 def via(paint, x, y):

@@ -3,22 +3,21 @@ import re
 from collections import Counter
 from dataclasses import dataclass
 
-from .guard_ring import GuardRing
+from .cells import ring_around
 from .kit import DBU_UM, DEVICE_GRID, ParameterError, to_dbu
 from .magic import TclScript
-from .pair import parse_pattern
+from .netlist import MODEL_PREFIX
+from .pair import VIA, VIA_PAD, bounding_box, label_tracks, parse_pattern, via
 
-MODEL_PREFIX = "sky130_fd_pr__"
 NAME = re.compile(r"[A-Za-z_][\w\[\]]*")
 
 # routing in dbu (5 nm)
-VIA = 52
-VIA_PAD = 64
 TRACK = 80
 TRACK_PITCH = 120
 TRACK_END = 14
 TRACK_GAP = 40
 ROW_GAP = 120
+# beyond the 0.48 um from a resistor to diffusion (poly.9)
 RING_CLEARANCE = 100
 # the generator draws the body l - 0.16 um long and puts a 2.16 um contact head on each end
 BODY_SHORTFALL = 32
@@ -252,7 +251,7 @@ class ResistorString:
                     x = column * pitch
                     near, far = centre + side * pad_start, track_y + side * VIA_PAD // 2
                     paint("metal1", (x - VIA // 2, min(near, far), x + VIA // 2, max(near, far)))
-                    self.via(paint, x, track_y)
+                    via(paint, x, track_y)
                 left = min(places) * pitch - VIA // 2 - TRACK_END
                 right = column_x.get(net, max(places) * pitch) + VIA // 2 + TRACK_END
                 rect = (left, track_y - TRACK // 2, right, track_y + TRACK // 2)
@@ -264,23 +263,16 @@ class ResistorString:
             heights = [(rect[1] + rect[3]) // 2 for rect in tracks[net]]
             paint("metal1", (x - VIA // 2, min(heights) - VIA_PAD // 2, x + VIA // 2, max(heights) + VIA_PAD // 2))
             for height in heights:
-                self.via(paint, x, height)
+                via(paint, x, height)
 
         half = kind.width // 2
         self.bbox = bounding_box([rect for _, rect in painted] + [(-half, bottom_edge, right_dummy + half, 0)])
         self.tracks = tracks
         return tracks
 
-    @staticmethod
-    def via(paint, x, y):
-        paint("metal1", (x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2))
-        paint("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-
     def label(self, script, order):
-        """Label each net on its first track, with ports numbered in the given order."""
         self.check_ports(order)
-        for index, net in enumerate(order, start=1):
-            script.port(net, "metal2", self.tracks[net][0], index)
+        label_tracks(script, self.tracks, order, "string")
 
     def check_ports(self, order):
         known = self.nets()
@@ -301,11 +293,6 @@ def channel_pads(ends):
         pads.setdefault((row, 1), {}).setdefault(top, []).append(column)
         pads.setdefault((row, -1), {}).setdefault(bottom, []).append(column)
     return pads
-
-
-def bounding_box(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
 
 
 def check_resistors(resistors, rail):
@@ -422,12 +409,7 @@ def string_in_ring(cell, devices, ports, members, pattern, rail, set_name, paral
 
     script = TclScript(cell)
     string.draw(script)
-    box = tuple((value + offset) * DBU_UM for value, offset in
-                zip(string.bbox, (-RING_CLEARANCE, -RING_CLEARANCE, RING_CLEARANCE, RING_CLEARANCE)))
-    ring = GuardRing(box, "p", rail, enclose=string.bbox)
-    ring.draw(script)
-    for track in string.tracks[rail]:
-        ring.strap(script, track)
+    ring_around(script, string, rail, tap="p", clearance=RING_CLEARANCE)
     string.label(script, ports)
     declaration = {"cell": cell, "sets": string.matched_sets(set_name)}
     return script, declaration
