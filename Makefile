@@ -31,7 +31,16 @@ $(VENV)/.installed: pyproject.toml
 
 test: all $(VENV)/.installed
 	$(VENV_PYTHON) -m pytest -q tests
+	$(MAKE) check-geometry check-units
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# checks what is built, without remaking it, so a damaged GDS stays as it is
+check-geometry: | $(VENV)/.installed
+	$(VENV_PYTHON) -m cuecell.geometry $(CELLS)
+
+check-units: all | $(VENV)/.installed
+	signoff extract signoff/primitives.toml $(CELLS)
+	$(VENV_PYTHON) -m cuecell.units $(CELLS)
 
 study: netlists $(VENV)/.installed
 	$(VENV_PYTHON) -m cuecell.study
@@ -39,4 +48,4 @@ study: netlists $(VENV)/.installed
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts test study clean
+.PHONY: all netlists layouts test check-geometry check-units study clean

@@ -35,9 +35,9 @@ def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
 
     script = TclScript(cell)
     pair.draw(script)
-    ring_around(script, pair, rail)
+    ring = ring_around(script, pair, rail)
     pair.label(script, ports)
-    declaration = {"cell": cell, "sets": pair.matched_sets(set_name)}
+    declaration = {"cell": cell, "sets": pair.matched_sets(set_name), "rings": [ring]}
     return script, declaration
 
 
@@ -70,14 +70,14 @@ def mirror_in_ring(cell, devices, ports, members, cascodes, rail, set_names, pat
         {letter: terminals(device) for letter, device in zip(cascodes, cascode_devices)}, rail, pattern)
     script = TclScript(cell)
     mirror.draw(script)
-    ring_around(script, mirror, rail)
+    ring = ring_around(script, mirror, rail)
     mirror.label(script, ports)
-    declaration = {"cell": cell, "sets": mirror.matched_sets(*set_names)}
+    declaration = {"cell": cell, "sets": mirror.matched_sets(*set_names), "rings": [ring]}
     return script, declaration
 
 
 def ring_around(script, array, rail, tap=None, clearance=RING_CLEARANCE):
-    """A guard ring on the rail around an array, strapped to each of its rail tracks."""
+    """A guard ring on the rail around an array, strapped to each of its rail tracks, as declared."""
     if tap is None:
         tap = "p" if array.mos.polarity == "n" else "n"
     box = tuple((value + offset) * DBU_UM for value, offset in
@@ -86,6 +86,7 @@ def ring_around(script, array, rail, tap=None, clearance=RING_CLEARANCE):
     ring.draw(script)
     for track in array.tracks[rail]:
         ring.strap(script, track)
+    return {"net": rail, "tap": tap}
 
 
 def schematic_devices(cell, devices, members, parameter="members"):

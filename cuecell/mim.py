@@ -249,4 +249,4 @@ def mim_array(cell, devices, ports, members, pattern, bottom, set_name, device="
     script = TclScript(cell)
     array.draw(script)
     array.label(script, ports)
-    return script, {"cell": cell, "sets": array.matched_sets(set_name)}
+    return script, {"cell": cell, "sets": array.matched_sets(set_name), "rings": []}

@@ -92,7 +92,7 @@ def netlist(schematic: Path, out_dir: Path) -> Path:
 
 def ports(spice: Path, cell: str) -> tuple[str, ...]:
     path = Path(spice)
-    (_, tokens), _ = _subckt(path, cell)
+    (_, tokens), _ = find_subckt(path, cell)
     names = []
     for token in tokens[2:]:
         if "=" in token or token.lower() == "params:":
@@ -103,7 +103,7 @@ def ports(spice: Path, cell: str) -> tuple[str, ...]:
 
 def read_devices(spice: Path, cell: str) -> dict[str, Device]:
     path = Path(spice)
-    _, body = _subckt(path, cell)
+    _, body = find_subckt(path, cell)
     devices: dict[str, Device] = {}
     # spice names are case-insensitive, so M1A and m1a are one instance
     lines: dict[str, int] = {}
@@ -159,12 +159,12 @@ def _device(path: Path, number: int, tokens: list[str]) -> Device | None:
     for key in required:
         if key not in parameters:
             raise NetlistError(f"{where}: {instance}: no {key.upper()} parameter")
-    w = _size(where, instance, "W", parameters["w"]) if "w" in parameters else None
-    l = _size(where, instance, "L", parameters["l"]) if "l" in parameters else None
-    nf = _count(where, instance, "nf", parameters.get("nf", "1"))
-    m = _count(where, instance, "m", parameters["m"])
+    w = parse_size(where, instance, "W", parameters["w"]) if "w" in parameters else None
+    l = parse_size(where, instance, "L", parameters["l"]) if "l" in parameters else None
+    nf = parse_count(where, instance, "nf", parameters.get("nf", "1"))
+    m = parse_count(where, instance, "m", parameters["m"])
     for key in ("mult", "mf"):
-        if key in parameters and _count(where, instance, key, parameters[key]) != m:
+        if key in parameters and parse_count(where, instance, key, parameters[key]) != m:
             raise NetlistError(f"{where}: {instance}: {key}={parameters[key]} differs from m={m}")
 
     return Device(name=name, model=model, nets=tuple(positional[1:-1]), w=w, l=l, nf=nf, m=m)
@@ -179,21 +179,21 @@ def _number(where: str, instance: str, key: str, text: str) -> float:
     return value
 
 
-def _size(where: str, instance: str, key: str, text: str) -> float:
+def parse_size(where: str, instance: str, key: str, text: str) -> float:
     value = _number(where, instance, key, text)
     if value < SMALLEST_SIZE:
         raise NetlistError(f"{where}: {instance}: {key}={text} is not a size in µm")
     return value
 
 
-def _count(where: str, instance: str, key: str, text: str) -> int:
+def parse_count(where: str, instance: str, key: str, text: str) -> int:
     value = _number(where, instance, key, text)
     if value != int(value):
         raise NetlistError(f"{where}: {instance}: {key}={text} is not a whole number")
     return int(value)
 
 
-def _subckt(path: Path, cell: str):
+def find_subckt(path: Path, cell: str):
     statements = _statements(path)
     starts = [
         index for index, (_, tokens) in enumerate(statements)

@@ -298,7 +298,8 @@ def pnp_array(cell, devices, ports, members, pattern, rail, set_name):
     script = TclScript(cell)
     array.draw(script)
     array.label(script, ports)
-    return script, {"cell": cell, "sets": array.matched_sets(set_name)}
+    # the merged collector rings of the units are the array's guard ring
+    return script, {"cell": cell, "sets": array.matched_sets(set_name), "rings": [{"net": rail, "tap": "p"}]}
 
 
 def four_sides(near, far, low, high, size):

@@ -409,7 +409,7 @@ def string_in_ring(cell, devices, ports, members, pattern, rail, set_name, paral
 
     script = TclScript(cell)
     string.draw(script)
-    ring_around(script, string, rail, tap="p", clearance=RING_CLEARANCE)
+    ring = ring_around(script, string, rail, tap="p", clearance=RING_CLEARANCE)
     string.label(script, ports)
-    declaration = {"cell": cell, "sets": string.matched_sets(set_name)}
+    declaration = {"cell": cell, "sets": string.matched_sets(set_name), "rings": [ring]}
     return script, declaration

@@ -70,7 +70,9 @@ Matched sets
 A pair declares its devices as one matched set. The members are told apart by
 the gate when every member has its own gate net, otherwise by the drain. A set
 whose members share both is refused. The build writes the declaration to
-``build/layout/CELL/CELL.matched.json``, which the ``match`` testbench reads.
+``build/layout/CELL/CELL.matched.json``, which the ``match`` testbench and the
+geometry check read. The declaration also lists the cell's guard rings by net
+and tap type.
 
 Resistor string
 ---------------
@@ -654,3 +656,149 @@ and metal4, so this part is most likely counted on top of the kit device, and
 the extracted load then reads about 3.6 % high at tt. In ``mim_load_pair`` the members
 carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
 difference of 0.19 fF is the mismatch measured.
+
+Geometry check
+--------------
+
+``cuecell.geometry`` reads a built GDS with ``klayout.db`` and its matched-set
+declaration, and shows two things that DRC, LVS and extraction do not: the
+members of every matched set share a centroid, and every guard ring is closed
+around the devices of its cell. ``make check-geometry`` runs it on every
+built cell, and ``make test`` runs that target. It reads what is built and
+remakes nothing, so a damaged GDS is checked as it is.
+
+The cell is flattened and its conductors are traced into nets, from diffusion,
+taps, poly and the n-well through the contacts and vias to metal5. A via3 over
+capm joins the top plate to metal4, and one outside capm joins metal3 to
+metal4. Poly under the res_high_po marker (66/13) is a resistor body, not a
+wire. A net takes its name from the labels of the top cell, so the labels inside
+kit cells (the pnp's ``Emitter``, for example) are ignored.
+
+A member of a set is found from its terminal nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Device
+     - The member's devices
+   * - ``mos``
+     - each gate (diffusion under poly)
+     - gate net equal to the member's gate, and the diffusion on its two sides
+       on the member's source and drain
+   * - ``res``
+     - each resistor body
+     - bodies joined in series through unlabelled nets, whose chain reaches
+       exactly the member's two ends
+   * - ``pnp``
+     - each emitter (diffusion under the pnp marker 82/44)
+     - emitter net equal to the member's
+   * - ``cap``
+     - each capm plate
+     - top net equal to the member's and metal3 under it on the bottom net
+
+The centroid of a member is the area-weighted centroid of its devices, and the
+members of a set must lie within 5 nm of each other. The check reports the
+largest distance between two members of each set.
+
+A guard ring is declared by its net and tap type. The ring is the largest
+polygon of merged tap of that type (p outside the n-well, n inside it) on that
+net. It must have a hole, and every gate, resistor body and emitter of the cell
+must lie inside a hole of one declared ring. The pnp array has no ring of its
+own, because the collector rings of its units merge into one mesh with a hole
+around each unit, and that mesh is its declared ring. The MiM arrays declare no
+ring and have no device of these kinds.
+
+A missing or garbled declaration, an unreadable GDS, a top cell without
+labels, a label on no metal, two names on one net, a declared net with no
+label, a member with no devices and a set of fewer than two members each fail
+the check. Every built cell passes with an offset of 0.000 nm (``make
+check-geometry`` on the build of this change).
+
+The planted fault ``guard_ring_gap`` (``tests/faults/guard_ring_gap.py``, an
+entry of ``signoff/primitives.toml``) cuts the left side of the input pair's
+ring out of the built GDS in signoff's copy of the project, and the check must
+then report ``gm_input_pair: guard ring on VSS is open``.
+
+Unit-size check
+---------------
+
+netgen merges parallel devices and series resistors before it compares sizes,
+so LVS sees the total W of a device and not the size of its units.
+``cuecell.units`` compares every kit device of a cell's extracted netlist with
+the xschem netlist, unit by unit. ``make check-units`` runs ``signoff extract
+signoff/primitives.toml`` on every built cell, which writes the flat extracted
+netlist with the schematic's port names to ``build/extracted/CELL.spice``, and
+then the check. ``make test`` runs it.
+
+Magic extracts each finger as a device of its own, and with ``parasitics =
+"rc"`` a net is split into pieces joined by wire resistors (``Rw`` lines). The
+pieces joined by wire resistors form one net, named by the port it holds, and
+every other net is anonymous. A device with every terminal other than its body
+on one net is a dummy, and dummies are counted but not compared.
+
+The other devices are grouped by model and terminal nets, with source and drain
+(and the two ends of a resistor) interchangeable. A schematic instance adds
+``m × nf`` units of ``W/nf`` by ``L`` to its group, and an extracted device adds
+one unit. Within each group, both sides must have the same units within 2.5 nm,
+half the manufacturing grid. A pnp carries its size in its model name, and
+res_high_po gives L only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Meaning
+   * - ``CELL: N units matched, D dummies, pass``
+     - every group matches
+   * - ``CELL: N units matched, D dummies, FAIL (K mismatches)``
+     - followed by one line for each group that differs, with its schematic
+       instances and the units expected and found
+   * - ``CELL: not checked: ...``
+     - a missing file or cell, or a line that cannot be read
+
+An extracted device outside every schematic group, two ports joined by wires
+and port lists that differ are mismatches. The exit status is 1 when any cell
+fails or is not checked.
+
+The check compares sizes and counts, and LVS compares connections. The
+anonymous joints of the resistor string look alike, so a segment moved to
+another place in its chain is not seen here. A schematic instance with every
+terminal on one net would be reported as missing rather than as a dummy, and
+no schematic has one.
+
+``make check-units`` on the build of this change matched every unit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Dummies
+   * - gm_input_pair
+     - 4
+     - 2
+   * - gm_regulator_pair
+     - 16
+     - 2
+   * - gm_pmos_mirror
+     - 10
+     - 6
+   * - gm_nmos_mirror
+     - 6
+     - 6
+   * - gm_io_sources
+     - 6
+     - 2
+   * - gm_cm_sense
+     - 36
+     - 2
+   * - gm_bias_pnp
+     - 9
+     - 16
+   * - mim_load
+     - 8
+     - 16
+   * - mim_load_pair
+     - 16
+     - 20

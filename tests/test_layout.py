@@ -39,6 +39,7 @@ def test_declaration_of_small_pair():
     (matched,) = declaration["sets"]
     assert matched["told_apart_by"] == "gate"
     assert [member["name"] for member in matched["members"]] == ["MA", "MB"]
+    assert declaration["rings"] == [{"net": "VSS", "tap": "p"}]
 
 
 # magic runs

@@ -179,7 +179,7 @@ def test_unit_count_of_the_schematic_passes():
         "name": "C1", "kind": "cap", "told_apart_by": "top",
         "members": [{"name": "C1A", "top": "TOPA", "bottom": "BOTTOM"},
                     {"name": "C1B", "top": "TOPB", "bottom": "BOTTOM"}],
-    }]}
+    }], "rings": []}
 
 
 @pytest.mark.parametrize("devices, parameter", [
@@ -207,7 +207,7 @@ def test_unknown_device_of_schematic_array_fails():
 def test_one_capacitor_declares_no_matched_set():
     devices = {"C1": Device("C1", "cap_mim_m3_1", ("TOP", "BOTTOM"), 4.0, 4.0, 1, 2)}
     _, declaration = mim_array("demo_load", devices, ("TOP", "BOTTOM"), {"A": "C1"}, "AA", "BOTTOM", "C1")
-    assert declaration == {"cell": "demo_load", "sets": []}
+    assert declaration == {"cell": "demo_load", "sets": [], "rings": []}
 
 
 @pytest.mark.parametrize("cell, parameter", [

@@ -178,7 +178,7 @@ def test_good_schematic_declares_the_pnp_set():
             {"name": "Q1", "emitter": "E1", "base": "VSS", "collector": "VSS"},
             {"name": "Q8", "emitter": "E8", "base": "VSS", "collector": "VSS"},
         ],
-    }]}
+    }], "rings": [{"net": "VSS", "tap": "p"}]}
 
 
 @pytest.mark.parametrize("cell", ["seven_units", "two_singles", "mixed_sizes"])

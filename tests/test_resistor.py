@@ -268,6 +268,7 @@ def test_schematic_string_declares_its_set():
     script, declaration = ringed(SEGMENTS)
     assert any(line.startswith("port make 4") for line in script.lines)
     assert [member["ends"] for member in declaration["sets"][0]["members"]] == [["A", "C"], ["C", "B"]]
+    assert declaration["rings"] == [{"net": "VSS", "tap": "p"}]
 
 
 @pytest.mark.parametrize("devices, parameter", [

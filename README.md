@@ -7,9 +7,9 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
     make
     make test
 
-`make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`. `make study` runs the half-circuit study (sizing and every core testbench at every corner, with 40 mismatch samples) and rewrites `doc/half_circuit_figures.rst`.
+`make` netlists the xschem schematics and draws every layout into `build/`. `make test` runs pytest, the project's own layout checks and then `signoff run` on each configuration in `signoff/`. The layout checks are `make check-geometry` (matched centroids and closed guard rings, read from each built GDS) and `make check-units` (the unit W, L and count of every extracted device against the schematic). `make study` runs the half-circuit study (sizing and every core testbench at every corner, with 40 mismatch samples) and rewrites `doc/half_circuit_figures.rst`.
 
-`make test` and `make study` run Python in their own virtual environment, `build/venv`, which holds the project and its test extras (`pip install -e '.[test]'`). It is created on first use from the `python3` on the path (or `make PYTHON=...`) and made again when `pyproject.toml` changes. Creating it installs pytest from the package index. `make` alone uses `python3` directly and does not need pytest.
+`make test` and `make study` run Python in their own virtual environment, `build/venv`, which holds the project and its test extras (`pip install -e '.[test]'`). It is created on first use from the `python3` on the path (or `make PYTHON=...`) and made again when `pyproject.toml` changes. Creating it installs pytest and the `klayout` Python package from the package index. `make` alone uses `python3` directly and does not need pytest.
 
 ## Requirements
 
@@ -26,11 +26,11 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 
 | Path | Contents |
 |---|---|
-| `cuecell/` | primitives (`pair.py`, `mirror.py`, `resistor.py`, `mim.py`, `pnp.py`, `guard_ring.py`) and the cells built from them (`cells.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
+| `cuecell/` | primitives (`pair.py`, `mirror.py`, `resistor.py`, `mim.py`, `pnp.py`, `guard_ring.py`) and the cells built from them (`cells.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the geometry check (`geometry.py`), the unit-size check (`units.py`), the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
 | `design/gm_cell/` | xschem schematics and symbols, `params.spice` with the operating values (VCM, Io, VCON_MIN, VCON_MAX, cascode biases), and `layout.py`, which places the primitives of each cell |
 | `benches/` | ngspice testbenches: `match.sp`, which signoff runs, and `core/`, the half-circuit study's |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
 | `doc/` | reference manual and design review |
-| `tests/` | pytest tests, with project-written inputs in `tests/cases/` |
+| `tests/` | pytest tests, with project-written inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
 
 The schematic is the one source of every device size. The layout script reads each device's unit W, L and unit count from the xschem netlist by instance name, so layout and schematic cannot drift apart.
