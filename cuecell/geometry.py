@@ -1,11 +1,12 @@
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from .declaration import TERMINALS, DeclarationError, read_declaration
 
 LAYOUT_DIR = Path("build/layout")
 TOLERANCE_NM = 5.0
@@ -41,14 +42,6 @@ CONNECTIONS = [
     ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
     ("capm", "via3_capm"), ("via3_capm", "met4"), ("met4", "via4"), ("via4", "met5"),
 ]
-
-TERMINALS = {
-    "mos": ("gate", "drain", "source"),
-    "res": ("ends",),
-    "cap": ("top", "bottom"),
-    "pnp": ("emitter",),
-}
-TAPS = ("p", "n")
 
 
 class GeometryError(Exception):
@@ -87,7 +80,10 @@ class RingResult:
 
 
 def moments(polygon):
-    """Twice the area and six times the first moments of a polygon with holes, as integers."""
+    """Six times the area and the first moments of a polygon with holes, as integers.
+
+    Both carry the same factor, so a moment over the area is the centroid.
+    """
     def contour(points):
         area = moment_x = moment_y = 0
         for index, first in enumerate(points):
@@ -103,7 +99,6 @@ def moments(polygon):
     for hole in range(polygon.holes()):
         hole_area, hole_x, hole_y = contour(list(polygon.each_point_hole(hole)))
         area, moment_x, moment_y = area - hole_area, moment_x - hole_x, moment_y - hole_y
-    # centroid = moment / (3 * twice the area)
     return 3 * area, moment_x, moment_y
 
 
@@ -118,68 +113,6 @@ def worst_offset(centroids):
             if distance > worst:
                 worst, pair = distance, (first, second)
     return worst, pair
-
-
-def load_declaration(path, cell):
-    try:
-        declaration = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise GeometryError(f"{path}: no matched-set declaration for {cell}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise GeometryError(f"{path}: unreadable declaration ({error})") from None
-    if not isinstance(declaration, dict) or declaration.get("cell") != cell:
-        raise GeometryError(f"{path}: not a declaration of cell {cell}")
-
-    sets = declaration.get("sets")
-    rings = declaration.get("rings")
-    if not isinstance(sets, list):
-        raise GeometryError(f"{path}: 'sets' is missing or not a list")
-    if not isinstance(rings, list):
-        raise GeometryError(f"{path}: 'rings' is missing or not a list")
-
-    names = set()
-    for entry in sets:
-        if not isinstance(entry, dict) or not is_name(entry.get("name")):
-            raise GeometryError(f"{path}: a set has no name")
-        name = entry["name"]
-        if name in names:
-            raise GeometryError(f"{path}: set {name} is declared twice")
-        names.add(name)
-        kind = entry.get("kind")
-        if kind not in TERMINALS:
-            raise GeometryError(f"{path}: set {name} has kind {kind!r}, not one of {', '.join(TERMINALS)}")
-        told_apart_by = entry.get("told_apart_by")
-        if told_apart_by not in TERMINALS[kind]:
-            raise GeometryError(f"{path}: set {name} is told apart by {told_apart_by!r}, "
-                                f"which a {kind} member does not have")
-        members = entry.get("members")
-        if not isinstance(members, list) or len(members) < 2:
-            count = len(members) if isinstance(members, list) else 0
-            raise GeometryError(f"{path}: set {name} has {count} member(s), at least 2 are needed")
-        seen = {}
-        for member in members:
-            if not isinstance(member, dict) or not is_name(member.get("name")):
-                raise GeometryError(f"{path}: set {name} has a member without a name")
-            for terminal in TERMINALS[kind]:
-                value = member.get(terminal)
-                valid = (all(is_name(net) for net in value) and len(value) == 2
-                         if terminal == "ends" and isinstance(value, list) else is_name(value))
-                if not valid:
-                    raise GeometryError(f"{path}: member {member['name']} of set {name} has no {terminal} net")
-            key = json.dumps(member[told_apart_by])
-            if key in seen:
-                raise GeometryError(f"{path}: members {seen[key]} and {member['name']} of set {name} "
-                                    f"share their {told_apart_by}, so they cannot be told apart")
-            seen[key] = member["name"]
-
-    for ring in rings:
-        if not isinstance(ring, dict) or not is_name(ring.get("net")) or ring.get("tap") not in TAPS:
-            raise GeometryError(f"{path}: a guard ring needs a net and a tap of 'p' or 'n'")
-    return declaration
-
-
-def is_name(value):
-    return isinstance(value, str) and value != "" and not any(char.isspace() for char in value)
 
 
 class Layout:
@@ -403,7 +336,10 @@ def check_rings(layout, rings):
 
 def check_cell(cell, layout_dir=LAYOUT_DIR, tolerance_nm=TOLERANCE_NM):
     folder = Path(layout_dir) / cell
-    declaration = load_declaration(folder / f"{cell}.matched.json", cell)
+    try:
+        declaration = read_declaration(folder / f"{cell}.matched.json", cell)
+    except DeclarationError as error:
+        raise GeometryError(str(error)) from None
     gds = folder / f"{cell}.gds"
     if not gds.is_file():
         raise GeometryError(f"{gds}: no GDS for {cell}")

@@ -1,8 +1,9 @@
-import json
 import math
 import os
 import sys
 from pathlib import Path
+
+from .declaration import DeclarationError, read_declaration
 
 FIGURE = "systematic_mismatch_pct"
 LAYOUT_DIR = Path("build/layout")
@@ -16,47 +17,12 @@ def load_declaration(cell, layout_dir=LAYOUT_DIR):
     """Return the matched sets of one cell as {set name: [member names]}."""
     path = Path(layout_dir) / cell / f"{cell}.matched.json"
     try:
-        declaration = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise MatchError(f"{path}: no matched-set declaration for cell {cell}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise MatchError(f"{path}: unreadable declaration ({error})") from None
-
-    if not isinstance(declaration, dict):
-        raise MatchError(f"{path}: the declaration is not a JSON object")
-    if declaration.get("cell") != cell:
-        raise MatchError(f"{path}: declares cell {declaration.get('cell')!r}, expected {cell!r}")
-    sets = declaration.get("sets")
-    if not isinstance(sets, list):
-        raise MatchError(f"{path}: 'sets' is missing or not a list")
-    if not sets:
+        declaration = read_declaration(path, cell)
+    except DeclarationError as error:
+        raise MatchError(str(error)) from None
+    if not declaration["sets"]:
         raise MatchError(f"{path}: cell {cell} declares no matched set")
-
-    matched = {}
-    for entry in sets:
-        if not isinstance(entry, dict) or not _is_name(entry.get("name")):
-            raise MatchError(f"{path}: a set has no name")
-        name = entry["name"]
-        if name in matched:
-            raise MatchError(f"{path}: set {name} is declared twice")
-        members = entry.get("members")
-        if not isinstance(members, list):
-            raise MatchError(f"{path}: set {name} has no member list")
-        names = []
-        for member in members:
-            if not isinstance(member, dict) or not _is_name(member.get("name")):
-                raise MatchError(f"{path}: set {name} has a member without a name")
-            if member["name"] in names:
-                raise MatchError(f"{path}: member {member['name']} appears twice in set {name}")
-            names.append(member["name"])
-        if len(names) < 2:
-            raise MatchError(f"{path}: set {name} has {len(names)} member(s), at least 2 are needed")
-        matched[name] = names
-    return matched
-
-
-def _is_name(value):
-    return isinstance(value, str) and value != "" and not any(char.isspace() for char in value)
+    return {entry["name"]: [member["name"] for member in entry["members"]] for entry in declaration["sets"]}
 
 
 def parse_currents(text):

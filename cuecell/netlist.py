@@ -141,15 +141,7 @@ def _device(path: Path, number: int, tokens: list[str]) -> Device | None:
     if not name:
         raise NetlistError(f"{where}: instance {instance} has no name")
 
-    parameters: dict[str, str] = {}
-    for token in assignments:
-        key, equals, value = token.partition("=")
-        key, value = key.strip().lower(), value.strip()
-        if not equals or not key or not value:
-            raise NetlistError(f"{where}: {instance}: cannot read {token!r}")
-        if key in parameters:
-            raise NetlistError(f"{where}: {instance}: parameter {key} is given twice")
-        parameters[key] = value
+    parameters = parse_assignments(where, instance, assignments)
 
     if model.lower().startswith(MODEL_PREFIX):
         model = model[len(MODEL_PREFIX):]
@@ -168,6 +160,20 @@ def _device(path: Path, number: int, tokens: list[str]) -> Device | None:
             raise NetlistError(f"{where}: {instance}: {key}={parameters[key]} differs from m={m}")
 
     return Device(name=name, model=model, nets=tuple(positional[1:-1]), w=w, l=l, nf=nf, m=m)
+
+
+def parse_assignments(where: str, instance: str, assignments: list[str]) -> dict[str, str]:
+    """The key=value tokens of an instance line, keys in lower case."""
+    parameters: dict[str, str] = {}
+    for token in assignments:
+        key, equals, value = token.partition("=")
+        key, value = key.strip().lower(), value.strip()
+        if not equals or not key or not value:
+            raise NetlistError(f"{where}: {instance}: cannot read {token!r}")
+        if key in parameters:
+            raise NetlistError(f"{where}: {instance}: parameter {key} is given twice")
+        parameters[key] = value
+    return parameters
 
 
 def _number(where: str, instance: str, key: str, text: str) -> float:

@@ -5,7 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .netlist import MODEL_PREFIX, NetlistError, find_subckt, parse_count, parse_size, ports, read_devices
+from .netlist import (MODEL_PREFIX, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports,
+                      read_devices)
 
 SCHEMATIC_DIR = Path("build/xschem")
 EXTRACTED_DIR = Path("build/extracted")
@@ -84,13 +85,7 @@ def _extracted_device(where, tokens):
     model = model[len(MODEL_PREFIX):]
 
     parameters = {}
-    for token in assignments:
-        key, equals, value = token.partition("=")
-        key, value = key.strip().lower(), value.strip()
-        if not equals or not key or not value:
-            raise NetlistError(f"{where}: {instance}: cannot read {token!r}")
-        if key in parameters:
-            raise NetlistError(f"{where}: {instance}: parameter {key} is given twice")
+    for key, value in parse_assignments(where, instance, assignments).items():
         if key in ("w", "l"):
             parameters[key] = parse_size(where, instance, key.upper(), value)
         elif key in ("m", "mult", "mf", "nf"):

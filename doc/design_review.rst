@@ -102,10 +102,11 @@ Findings
      - Each primitive declares its matched sets, and members are told apart
        by the terminal that differs (the drain for mirrors and for the M3
        pair).
-     - Cases in ``tests/cases/`` with a mirror and an M3 pair whose centroids
-       are offset, which must fail the geometry check. The declarations are
-       built (the pair primitive writes them, and the ``match`` testbench
-       reads them). The geometry check and its cases are not built yet.
+     - ``test_mirror_drawn_abbcc_fails`` and ``test_m3_pair_drawn_aabb_fails``
+       in ``tests/test_geometry.py`` draw both with one gate net (cases in
+       ``tests/cases/geometry/``). The check tells the members apart by their
+       drains and fails both, at 3.5 and 2 unit pitches, while the same
+       units drawn ABBA pass. Closed.
    * - 6
      - wide_triode may not fail gm_low
      - With VCON_MIN at 0.477 to 0.50 V, gm_low is 3.6 to 4 µA/V at ss 85 °C

@@ -225,13 +225,21 @@ def test_label_on_no_metal_fails(tmp_path):
     fails_with(tmp_path, (cell, sets, rings), "label XA .* touches no li")
 
 
+TWO = '[{"name": "MA"}, {"name": "MB"}]'
+PNP = ('{"name": "Q", "kind": "pnp", "told_apart_by": "emitter", '
+       '"members": [{"name": "QA", "emitter": "EA"}, {"name": "QB", "emitter": "EB"}]}')
+
+
 @pytest.mark.parametrize("text, message", [
     ("{not json", "unreadable declaration"),
     ('{"cell": "garbled", "sets": []}', "'rings' is missing"),
-    ('{"cell": "other", "sets": [], "rings": []}', "not a declaration of cell garbled"),
-    ('{"cell": "garbled", "sets": [{"name": "M", "kind": "bjt", "members": []}], "rings": []}', "kind 'bjt'"),
-    ('{"cell": "garbled", "sets": [{"name": "M", "kind": "mos", "told_apart_by": "ends", "members": []}],'
+    ('{"cell": "other", "sets": [], "rings": []}', "expected 'garbled'"),
+    ('{"cell": "garbled", "sets": [{"name": "M", "kind": "bjt", "members": ' + TWO + '}], "rings": []}', "kind 'bjt'"),
+    ('{"cell": "garbled", "sets": [{"name": "M", "kind": "mos", "told_apart_by": "ends", "members": ' + TWO + '}],'
      ' "rings": []}', "told apart by 'ends'"),
+    ('{"cell": "garbled", "sets": [{"name": "M", "members": [{"name": "MA"}, {"name": "MA"}]}], "rings": []}',
+     "member MA appears twice"),
+    ('{"cell": "garbled", "sets": [' + PNP + ', ' + PNP + '], "rings": []}', "set Q is declared twice"),
     ('{"cell": "garbled", "sets": [], "rings": [{"net": "VSS", "tap": "x"}]}', "tap of 'p' or 'n'"),
 ])
 def test_garbled_declaration_fails(tmp_path, text, message):
