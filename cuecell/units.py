@@ -5,8 +5,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .netlist import (MODEL_PREFIX, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports,
-                      read_devices)
+from .netlist import (
+    MODEL_PREFIX, Device, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports, read_devices,
+)
 
 SCHEMATIC_DIR = Path("build/xschem")
 EXTRACTED_DIR = Path("build/extracted")
@@ -17,17 +18,6 @@ TOLERANCE = 0.0025
 ANONYMOUS = "?"
 
 _VALUE = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:meg|[tgkmunpf])?", re.IGNORECASE)
-
-
-@dataclass(frozen=True)
-class Extracted:
-    name: str
-    model: str
-    nodes: tuple[str, ...]
-    w: float | None
-    l: float | None
-    nf: int
-    m: int
 
 
 @dataclass
@@ -108,8 +98,8 @@ def _extracted_device(where, tokens):
         if key in parameters and parameters[key] != m:
             raise NetlistError(f"{where}: {instance}: {key}={parameters[key]} differs from m={m}")
 
-    return Extracted(
-        name=instance, model=model, nodes=tuple(positional[1:-1]),
+    return Device(
+        name=instance, model=model, nets=tuple(positional[1:-1]),
         w=parameters.get("w"), l=parameters.get("l"), nf=parameters.get("nf", 1), m=m,
     )
 
@@ -195,11 +185,11 @@ def check(cell, schematic, extracted):
 
     for device in found:
         where = f"{extracted}: {device.name}"
-        _, decisive = terminals(device.model, device.nodes, where)
+        _, decisive = terminals(device.model, device.nets, where)
         if len({root(node) for node in decisive}) == 1:
             result.dummies += 1
             continue
-        nets = [name.get(root(node)) for node in device.nodes]
+        nets = [name.get(root(node)) for node in device.nets]
         key, _ = terminals(device.model, nets, where)
         group = groups.setdefault((device.model.lower(), key), Group(_show(device.model, nets)))
         group.devices.append(device.name)

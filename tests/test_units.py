@@ -54,7 +54,7 @@ def test_rc_pieces_join_into_port_nets():
 
     assert len(devices) == 6
     assert len(wires) == 30
-    assert devices[5].nodes == ("VSS__label4xt1", "INN__label3xt1", "XB__label1xt0", "VSS__label4xt0")
+    assert devices[5].nets == ("VSS__label4xt1", "INN__label3xt1", "XB__label1xt0", "VSS__label4xt0")
 
 
 def test_resistor_string_groups_anonymous_joints():
