@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .netlist import (
-    MODEL_PREFIX, Device, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports, read_devices,
+    MODEL_PREFIX, MOS_MODELS, Device, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports,
+    read_devices,
 )
 
 SCHEMATIC_DIR = Path("build/xschem")
@@ -89,7 +90,7 @@ def _extracted_device(where, tokens):
                 raise NetlistError(f"{where}: {instance}: {key}={value} is not a plain number")
             parameters[key] = number
 
-    if model.startswith(("nfet", "pfet")):
+    if model.startswith(MOS_MODELS):
         for key in ("w", "l"):
             if key not in parameters:
                 raise NetlistError(f"{where}: {instance}: no {key.upper()} parameter")
@@ -108,7 +109,7 @@ def terminals(model, nets, where):
     """Split a device's nets into its group key and the terminals that decide a dummy."""
     nets = tuple(nets)
     model = model.lower()
-    if model.startswith(("nfet", "pfet")):
+    if model.startswith(MOS_MODELS):
         if len(nets) != 4:
             raise NetlistError(f"{where}: a {model} has 4 terminals, not {len(nets)}")
         drain, gate, source, body = nets
@@ -269,7 +270,8 @@ def main(argv=None):
     )
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--schematics", type=Path, default=SCHEMATIC_DIR, help="folder of CELL.spice from xschem")
-    parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR,
+                        help="folder of CELL.spice from signoff extract")
     args = parser.parse_args(argv)
 
     if len(set(args.cells)) != len(args.cells):
