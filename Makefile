@@ -3,7 +3,7 @@ VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 CELLS := gm_input_pair gm_regulator_pair gm_pmos_mirror gm_nmos_mirror gm_io_sources gm_cm_sense gm_bias_pnp mim_load mim_load_pair
 SCHEMATICS := $(CELLS) gm_core
-SOURCES := $(wildcard cuecell/*.py) design/gm_cell/layout.py
+SOURCES := $(wildcard cuecell/layout/*.py) cuecell/__main__.py cuecell/netlist.py design/gm_cell/layout.py
 CONFIGS := signoff/primitives.toml
 
 all: netlists layouts
@@ -36,14 +36,14 @@ test: all $(VENV)/.installed
 
 # checks what is built, without remaking it, so a damaged GDS stays as it is
 check-geometry: | $(VENV)/.installed
-	$(VENV_PYTHON) -m cuecell.geometry $(CELLS)
+	$(VENV_PYTHON) -m cuecell.checks.geometry $(CELLS)
 
 check-units: all | $(VENV)/.installed
 	signoff extract signoff/primitives.toml $(CELLS)
-	$(VENV_PYTHON) -m cuecell.units $(CELLS)
+	$(VENV_PYTHON) -m cuecell.checks.units $(CELLS)
 
 study: netlists $(VENV)/.installed
-	$(VENV_PYTHON) -m cuecell.study
+	$(VENV_PYTHON) -m cuecell.analysis.study
 
 clean:
 	rm -rf build

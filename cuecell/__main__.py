@@ -3,9 +3,10 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from . import magic, netlist
-from .cells import write_declaration
-from .kit import ParameterError
+from . import netlist
+from .layout import magic
+from .layout.cells import write_declaration
+from .layout.kit import ParameterError
 
 
 def load_layout_script(path):

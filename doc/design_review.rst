@@ -57,7 +57,7 @@ Findings
        held. That is no longer how the design works. The second design
        relies on no held charge and pulls Y to VDD while asleep, a static
        state, so no longest sleep is stated (see finding 15 and C2).
-     - ``benches/core/wakeup.sp`` with ``cuecell.wake`` in ``make study``,
+     - ``benches/core/wakeup.sp`` with ``cuecell.analysis.wake`` in ``make study``,
        at every corner and Gm target, from the PD = 1 operating point and
        after 100 µs asleep. The wake-up row is still unmet and stays open
        under finding 12 (see *Half-circuit study*, Wake-up).
@@ -71,7 +71,7 @@ Findings
      - The loop is designed and compensated explicitly. Phase margin, Gm
        bandwidth and step response are shown for each Gm target at each
        signed-off corner.
-     - ``benches/core/loop.sp`` (double injection, ``cuecell.loop``),
+     - ``benches/core/loop.sp`` (double injection, ``cuecell.analysis.loop``),
        ``gm_ac.sp``, ``step.sp`` and ``step_resistor.sp`` in ``make study``:
        phase margin 57 to 86°, Gm bandwidth 0.30 to 2.6 MHz, Gm peaking at most
        0.29 dB, and 70 to 102 % overshoot as a resistor into 1 pF. The
@@ -84,7 +84,7 @@ Findings
        and the nMOS and pMOS mirrors at first-cut sizes the terms add to 5.5
        to 6.5 mV against the 5 mV limit.
      - A (offset)
-     - ``cuecell.sizing`` computes the full offset table at each target. The
+     - ``cuecell.analysis.sizing`` computes the full offset table at each target. The
        design aims at 4 mV of true sigma with M3 at 200 µm² or more, and
        offset, loop and wake-up are resolved together before any block
        layout.
@@ -181,7 +181,7 @@ Findings
        applies the 40 mV differential signal at the inputs from bench
        sources, with the outputs joined by a 0 V source. Every node then
        stays within the rails while the cell sleeps.
-     - ``cuecell.wake`` fails a wake-up run in which any node leaves the
+     - ``cuecell.analysis.wake`` fails a wake-up run in which any node leaves the
        rails by more than 0.1 V while asleep (cases in ``tests/test_wake.py``).
        The core's wake-up runs pass it. Attempt 3 on wake-up was caught by it,
        when X fell to -0.27 V.
@@ -238,7 +238,7 @@ review, and the second wake-up design of the core answers them.
        and the mirror gates was tried and not kept (attempts 5 to 7 in
        *Half-circuit study*, Wake-up).
      - The settling times of V_X, the Io line, the M3 gate line, the
-       cascode lines and the output common mode, printed by ``cuecell.wake``
+       cascode lines and the output common mode, printed by ``cuecell.analysis.wake``
        beside t_wake (see *Half-circuit figures*). Open, see below.
    * - 13
      - Charge exchanged with VCON at every wake
@@ -254,7 +254,7 @@ review, and the second wake-up design of the core answers them.
        buffer's offset is common to both sides, and the VCON search for the
        Gm target absorbs it.
      - The wakeup testbench drives VCON through 100 kΩ with 100 pF at the
-       pin, and ``cuecell.wake`` prints the charge drawn from the pin over
+       pin, and ``cuecell.analysis.wake`` prints the charge drawn from the pin over
        the wake as q_vcon (see *Half-circuit figures*).
    * - 14
      - Inputs and outputs of a sleeping cell float
@@ -268,7 +268,7 @@ review, and the second wake-up design of the core answers them.
        driven during sleep. In a filter the inputs of a cell are the outputs
        of other cells, and they sit at VCM too when the whole filter sleeps.
      - The wakeup testbench in its short-circuit form, with the inputs from
-       bench sources. ``cuecell.wake`` fails a run in which either output is
+       bench sources. ``cuecell.analysis.wake`` fails a run in which either output is
        more than 10 mV from VCM while asleep.
    * - 15
      - Bias lines without a sleeping state
@@ -287,7 +287,7 @@ review, and the second wake-up design of the core answers them.
        MF5S, and MCR on IBIAS compensates that local loop. G5 then settles
        faster than on the plain diode (C/gm about 0.27 µs).
      - The settling time of the Io line (t_settle_io) and of every other
-       bias line, printed by ``cuecell.wake`` (see *Half-circuit figures*).
+       bias line, printed by ``cuecell.analysis.wake`` (see *Half-circuit figures*).
        Nothing is boosted at wake, so the limit of 0.7 % of Io on a boost's
        release step is met by construction.
    * - 16

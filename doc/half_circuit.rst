@@ -375,7 +375,7 @@ wake-up row is met at 30 and 50 µA/V and missed at 10 µA/V (see Wake-up).
 Sizing model
 ------------
 
-``cuecell.sizing`` reads the sizes from the xschem netlists and the operating
+``cuecell.analysis.sizing`` reads the sizes from the xschem netlists and the operating
 values from the parameter file. Three ngspice runs (one a corner) measure:
 
 * M1 with its gate on VCM and its drain swept, and again with the gate 1 mV
@@ -505,7 +505,7 @@ Regulation loop
 ---------------
 
 The loop gain is measured on side A by double injection at the break between
-the drains on Y (M3A, M5A) and the gates on Y (M2, M4 and M9 of XPA). ``cuecell.loop``
+the drains on Y (M3A, M5A) and the gates on Y (M2, M4 and M9 of XPA). ``cuecell.analysis.loop``
 makes a copy of the core netlist with the Y pin of XPA on its own net, and
 ``benches/core/loop.sp`` injects a voltage and a current there. The return
 ratio is (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone would be wrong
@@ -578,7 +578,7 @@ IBIAS is off while PD is high, standing in for the bias core.
 Each run has two starts, and the slower one is reported: PD released from the
 PD = 1 operating point (an unlimited sleep) and PD released after 100 µs
 asleep from the awake state. The settled values come from a PD = 0 operating
-point of the same deck. ``cuecell.wake`` reports, for each start, the time
+point of the same deck. ``cuecell.analysis.wake`` reports, for each start, the time
 from the falling PD edge until Gm stays within 1 % and the output common mode
 within 10 mV, and beside it the settling of each term of the budget: V_X
 within 1 % of itself, the M3 gate line within 1 % of V_X (an error there

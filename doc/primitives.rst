@@ -2,8 +2,8 @@ Primitives
 ==========
 
 Every primitive is a Python class that checks its parameters, adds Magic Tcl to a
-``cuecell.magic.TclScript`` and leaves the drawing to the kit's own generators.
-``cuecell.magic.run`` runs the script with ``magic -dnull`` and the kit's
+``cuecell.layout.magic.TclScript`` and leaves the drawing to the kit's own generators.
+``cuecell.layout.magic.run`` runs the script with ``magic -dnull`` and the kit's
 magicrc in a folder of its own, writes the ``.mag`` files and a GDS, and fails
 with Magic's message when Magic complains on stderr, when the Tcl raises, or
 when the cell's own Magic DRC count (style ``drc(full)``) is not zero. The
@@ -15,6 +15,25 @@ The GDS is written before the DRC check. After a ``drc(full)`` check, Magic
 LVS then read every segment as a res_generic_po.
 
 Coordinates are integers in Magic's internal unit of 5 nm.
+
+The package has three parts. ``cuecell.layout`` draws (the kit table, the Tcl
+writer, the primitives and the cells built from them), ``cuecell.checks``
+reads what was drawn (declarations, the geometry and unit-size checks, the
+``match`` post-processing), and ``cuecell.analysis`` runs and reads ngspice
+(sizing, the loop and wake-up measurements, the half-circuit study). The
+netlist reader in ``cuecell.netlist`` serves all three. Every primitive takes
+its metal routing (track and via sizes, ``via``, ``bounding_box`` and
+``label_tracks``) from ``cuecell.layout.routing`` and its pattern check from
+``cuecell.layout.pattern``. Kit rules that more than one primitive draws to,
+such as the 0.18 µm n-well enclosure of p-diffusion and n-tap, and the one
+W and L check of every MOS unit, are in ``cuecell.layout.kit``.
+
+When the package was split, the nine cells were rebuilt and compared with the
+GDS of the commit before. Seven were byte-identical. In ``gm_pmos_mirror`` and
+``gm_io_sources`` the array's own n-well had been drawn 0.2 µm around the
+array, against 0.18 µm in the guard ring. Both now use the kit's 0.18 µm, so
+the array box, and the n-tap ring around it, moved 0.02 µm inward on the
+left, right and bottom sides. Both cells sign off as before.
 
 Common-centroid pair
 --------------------
@@ -225,7 +244,7 @@ and drain tracks above it and gate tracks below, and the cascode row is
 mirrored under it, so the two gate channels meet with a tap strip between them.
 A net that appears in both rows (the drain of an output and the source of its
 cascode) is joined by a metal1 column at the right of the array.
-``cuecell.cells.mirror_in_ring`` reads the members and cascodes from the
+``cuecell.layout.cells.mirror_in_ring`` reads the members and cascodes from the
 schematic netlist, checks that every cascode has as many units as its member,
 and puts the array in a guard ring on the rail.
 
@@ -294,7 +313,7 @@ drops it.
 The top plates stay on metal4 because Magic does not stack via4 on a cap
 contact, and the whole plate of a unit is cap contact.
 
-The unit extents that the routing uses are in ``cuecell.mim.unit_shapes``.
+The unit extents that the routing uses are in ``cuecell.layout.mim.unit_shapes``.
 They were read from units saved by the generator at sizes from 2 to 30 µm,
 and a test compares them with the unit that each Magic build saves.
 
@@ -517,7 +536,7 @@ Match testbench
 
 ``benches/match.sp`` biases every matched set as the core uses it, with equal
 terminal voltages for the members, and prints one ``match CELL SET MEMBER
-VALUE`` line a member. ``python3 -m cuecell.match`` reads the declarations of
+VALUE`` line a member. ``python3 -m cuecell.checks.match`` reads the declarations of
 the cells it is given and prints each set's 100 (max - min) / mean of the
 magnitudes and the worst of them as ``systematic_mismatch_pct``.
 
@@ -660,7 +679,7 @@ difference of 0.19 fF is the mismatch measured.
 Geometry check
 --------------
 
-``cuecell.geometry`` reads a built GDS with ``klayout.db`` and its matched-set
+``cuecell.checks.geometry`` reads a built GDS with ``klayout.db`` and its matched-set
 declaration, and shows two things that DRC, LVS and extraction do not: the
 members of every matched set share a centroid, and every guard ring is closed
 around the devices of its cell. ``make check-geometry`` runs it on every
@@ -725,7 +744,7 @@ Unit-size check
 
 netgen merges parallel devices and series resistors before it compares sizes,
 so LVS sees the total W of a device and not the size of its units.
-``cuecell.units`` compares every kit device of a cell's extracted netlist with
+``cuecell.checks.units`` compares every kit device of a cell's extracted netlist with
 the xschem netlist, unit by unit. ``make check-units`` runs ``signoff extract
 signoff/primitives.toml`` on every built cell, which writes the flat extracted
 netlist with the schematic's port names to ``build/extracted/CELL.spice``, and

@@ -1,6 +1,6 @@
 import pytest
 
-from cuecell import magic
+from cuecell.layout import magic
 from cuecell.__main__ import main
 
 

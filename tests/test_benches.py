@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cuecell.spice import SpiceError, assemble, run
+from cuecell.analysis.spice import SpiceError, assemble, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "core"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cuecell.geometry import GeometryError, check_cell, main, moments, worst_offset
+from cuecell.checks.geometry import GeometryError, check_cell, main, moments, worst_offset
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "geometry"))

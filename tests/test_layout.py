@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
-from cuecell.cells import pair_in_ring
-from cuecell.kit import mos
-from cuecell.magic import MagicError, TclScript
+from cuecell.layout import magic
+from cuecell.layout.cells import pair_in_ring
+from cuecell.layout.kit import mos
+from cuecell.layout.magic import MagicError, TclScript
 from cuecell.netlist import Device
 
 from magfile import read_mag

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import loop
+from cuecell.analysis import loop
 from cuecell.netlist import NetlistError, ports, read_devices
-from cuecell.spice import SpiceError, assemble, run
+from cuecell.analysis.spice import SpiceError, assemble, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "core"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cuecell.match import (
+from cuecell.checks.match import (
     MatchError,
     load_declaration,
     main,
@@ -165,7 +165,7 @@ def project(tmp_path):
 
 def run_module(project, cells, signoff_dir):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run([sys.executable, "-m", "cuecell.match", *cells], cwd=project, env=environment,
+    return subprocess.run([sys.executable, "-m", "cuecell.checks.match", *cells], cwd=project, env=environment,
                           capture_output=True, text=True)
 
 

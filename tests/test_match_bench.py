@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from cuecell.match import parse_currents, set_mismatch, set_mismatches, worst_mismatch
+from cuecell.checks.match import parse_currents, set_mismatch, set_mismatches, worst_mismatch
 from cuecell.netlist import netlist
-from cuecell.spice import CORNERS, SpiceError, assemble, run
+from cuecell.analysis.spice import CORNERS, SpiceError, assemble, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "match.sp"

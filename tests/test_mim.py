@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
-from cuecell.kit import ParameterError
-from cuecell.magic import TclScript
-from cuecell.mim import MIMS, MimArray, Plates, mim_array, unit_shapes
+from cuecell.layout import magic
+from cuecell.layout.kit import ParameterError
+from cuecell.layout.magic import TclScript
+from cuecell.layout.mim import MIMS, MimArray, Plates, mim_array, unit_shapes
 from cuecell.netlist import Device
-from cuecell.spice import CORNERS, assemble, run
+from cuecell.analysis.spice import CORNERS, assemble, run
 
 from magfile import read_mag
 

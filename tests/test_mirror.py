@@ -2,12 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
+from cuecell.layout import magic
 from cuecell.__main__ import main
-from cuecell.kit import ParameterError
-from cuecell.magic import TclScript
-from cuecell.mirror import CascodeMirror, interleave
-from cuecell.pair import Terminals
+from cuecell.layout.kit import ParameterError
+from cuecell.layout.magic import TclScript
+from cuecell.layout.mirror import CascodeMirror, interleave
+from cuecell.layout.pair import Terminals
 
 CASES = Path(__file__).resolve().parent / "cases" / "mirror"
 UNIT = ("pfet_01v8_lvt", 2.0, 1.0)

@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from cuecell.cells import pair_in_ring
-from cuecell.guard_ring import MIN_CLEARANCE, GuardRing
-from cuecell.kit import DBU_UM, ParameterError
-from cuecell.magic import TclScript
+from cuecell.layout.cells import pair_in_ring
+from cuecell.layout.guard_ring import MIN_CLEARANCE, GuardRing
+from cuecell.layout.kit import DBU_UM, ParameterError
+from cuecell.layout.magic import TclScript
 from cuecell.netlist import Device
-from cuecell.pair import CommonCentroidPair, Terminals
+from cuecell.layout.pair import CommonCentroidPair, Terminals
 
 CASES = Path(__file__).resolve().parent / "cases" / "parameters"
 KIT_DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]

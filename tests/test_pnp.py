@@ -8,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
-from cuecell.kit import ParameterError
-from cuecell.magic import TclScript
+from cuecell.layout import magic
+from cuecell.layout.kit import ParameterError
+from cuecell.layout.magic import TclScript
 from cuecell.netlist import Device, netlist
-from cuecell.pair import Terminals
-from cuecell.pnp import PNP, PnpArray, PnpTerminals, centred_pattern, pnp_array
-from cuecell.spice import CORNERS, assemble, run
+from cuecell.layout.pair import Terminals
+from cuecell.layout.pnp import PNP, PnpArray, PnpTerminals, centred_pattern, pnp_array
+from cuecell.analysis.spice import CORNERS, assemble, run
 
 from magfile import read_mag
 

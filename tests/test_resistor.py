@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import magic
+from cuecell.layout import magic
 from cuecell.__main__ import main
-from cuecell.kit import ParameterError
-from cuecell.magic import MagicError, TclScript
+from cuecell.layout.kit import ParameterError
+from cuecell.layout.magic import MagicError, TclScript
 from cuecell.netlist import Device, read_devices
-from cuecell.resistor import RESISTORS, Resistor, ResistorString, string_in_ring
+from cuecell.layout.resistor import RESISTORS, Resistor, ResistorString, string_in_ring
 
 from magfile import read_mag
 

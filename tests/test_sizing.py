@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import sizing, spice, study
+from cuecell.analysis import sizing, spice, study
 from cuecell.netlist import netlist
-from cuecell.sizing import SizingError
-from cuecell.spice import SpiceError
+from cuecell.analysis.sizing import SizingError
+from cuecell.analysis.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "gm_cell"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cuecell.netlist import NetlistError
-from cuecell.units import check, main, read_extracted
+from cuecell.checks.units import check, main, read_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "units"
@@ -200,7 +200,7 @@ def test_cell_named_twice_fails(capsys):
 
 def test_module_runs_from_the_command_line():
     command = [
-        sys.executable, "-m", "cuecell.units", "pair", "fingers",
+        sys.executable, "-m", "cuecell.checks.units", "pair", "fingers",
         "--schematics", str(SCHEMATICS), "--extracted", str(EXTRACTED / "wide"),
     ]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from cuecell import wake
-from cuecell.spice import SpiceError, assemble, figures, run
+from cuecell.analysis import wake
+from cuecell.analysis.spice import SpiceError, assemble, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "core"
@@ -127,7 +127,7 @@ def test_larger_keeps_the_sign():
 def test_wake_as_post_script(copy):
     # signoff names the log run.log and passes the folder in SIGNOFF_DIR
     (copy / "run.out").rename(copy / "run.log")
-    done = subprocess.run([sys.executable, "-m", "cuecell.wake"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "cuecell.analysis.wake"], cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(copy)))
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["t_wake"] == pytest.approx(1.98, abs=0.003)

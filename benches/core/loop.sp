@@ -56,7 +56,7 @@ let drive = {$voltage_run}.drive
 let load = {$voltage_run}.load
 let probe = vprobe#branch
 
-* cuecell.loop reads these columns and computes the return ratio and margins
+* cuecell.analysis.loop reads these columns and computes the return ratio and margins
 set wr_singlescale
 set wr_vecnames
 wrdata loop.data drive load probe

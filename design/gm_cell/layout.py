@@ -1,7 +1,7 @@
-from cuecell.cells import mirror_in_ring, pair_in_ring
-from cuecell.mim import mim_array
-from cuecell.pnp import centred_pattern, pnp_array
-from cuecell.resistor import string_in_ring
+from cuecell.layout.cells import mirror_in_ring, pair_in_ring
+from cuecell.layout.mim import mim_array
+from cuecell.layout.pnp import centred_pattern, pnp_array
+from cuecell.layout.resistor import string_in_ring
 
 
 def gm_input_pair(devices, ports):

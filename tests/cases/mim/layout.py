@@ -1,4 +1,4 @@
-from cuecell.mim import mim_array
+from cuecell.layout.mim import mim_array
 
 
 def short_count(devices, ports):

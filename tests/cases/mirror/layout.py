@@ -1,4 +1,4 @@
-from cuecell.cells import mirror_in_ring
+from cuecell.layout.cells import mirror_in_ring
 
 
 def demo_mirror(devices, ports):

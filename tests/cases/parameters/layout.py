@@ -1,4 +1,4 @@
-from cuecell.cells import pair_in_ring
+from cuecell.layout.cells import pair_in_ring
 
 MEMBERS = {"A": "M1A", "B": "M1B"}
 

@@ -1,4 +1,4 @@
-from cuecell.pnp import centred_pattern, pnp_array
+from cuecell.layout.pnp import centred_pattern, pnp_array
 
 
 def one_to_eight(cell):

@@ -1,4 +1,4 @@
-from cuecell.resistor import string_in_ring
+from cuecell.layout.resistor import string_in_ring
 
 MEMBERS = {"A": ("R1", "A", "C"), "B": ("R2", "C", "B")}
 

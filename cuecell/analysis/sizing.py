@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
-from .netlist import read_devices
+from ..netlist import read_devices
 
 TARGETS = (10, 30, 50)
 TRIODE_RESERVE = 0.1

@@ -3,17 +3,16 @@ import re
 from collections import Counter
 from dataclasses import dataclass
 
+from ..netlist import MODEL_PREFIX
 from .cells import ring_around
 from .kit import DBU_UM, DEVICE_GRID, ParameterError, to_dbu
 from .magic import TclScript
-from .netlist import MODEL_PREFIX
-from .pair import VIA, VIA_PAD, bounding_box, label_tracks, parse_pattern, via
+from .pattern import parse_pattern
+from .routing import TRACK, TRACK_PITCH, VIA, VIA_PAD, bounding_box, label_tracks, via
 
 NAME = re.compile(r"[A-Za-z_][\w\[\]]*")
 
 # routing in dbu (5 nm)
-TRACK = 80
-TRACK_PITCH = 120
 TRACK_END = 14
 TRACK_GAP = 40
 ROW_GAP = 120

@@ -6,6 +6,11 @@ DBU_UM = 0.005
 MANUFACTURING_GRID = 1
 DEVICE_GRID = 2
 
+# drawn rules in dbu
+CONTACT = 34
+# n-well around p-diffusion and n-tap (diff/tap.8, diff/tap.10)
+NWELL_ENCLOSURE = 36
+
 
 class ParameterError(ValueError):
     def __init__(self, parameter, message):
@@ -60,3 +65,15 @@ def to_dbu(parameter, value, grid=MANUFACTURING_GRID):
             f"{value} um is not a multiple of {grid * DBU_UM:.3f} um; the kit generator rounds such a size "
             "without a warning (W = 6.915 um is drawn 6.92 um wide), so the layout would not match the schematic")
     return units
+
+
+def checked_mos(device, w, l, w_name="w", l_name="l"):
+    """The kit device and its unit W and L in dbu, refused off the device grid or below the kit's minimum."""
+    kind = mos(device)
+    w_dbu = to_dbu(w_name, w, DEVICE_GRID)
+    l_dbu = to_dbu(l_name, l, DEVICE_GRID)
+    if w_dbu < to_dbu(w_name, kind.wmin):
+        raise ParameterError(w_name, f"w {w} um is below the minimum width {kind.wmin} um of {device}")
+    if l_dbu < to_dbu(l_name, kind.lmin):
+        raise ParameterError(l_name, f"l {l} um is below the minimum length {kind.lmin} um of {device}")
+    return kind, w_dbu, l_dbu

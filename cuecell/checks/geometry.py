@@ -364,7 +364,7 @@ def check_cell(cell, layout_dir=LAYOUT_DIR, tolerance_nm=TOLERANCE_NM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cuecell.geometry")
+    parser = argparse.ArgumentParser(prog="python -m cuecell.checks.geometry")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--layout-dir", type=Path, default=LAYOUT_DIR)
     args = parser.parse_args(argv)

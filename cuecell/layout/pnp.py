@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from .cells import schematic_devices
 from .kit import MOS, ParameterError
 from .magic import TclScript
-from .pair import MARGIN, STRIP, TRACK, TRACK_PITCH, VIA, VIA_PAD, parse_pattern, via
+from .pattern import parse_pattern
+from .routing import MARGIN, STRIP, TRACK, TRACK_PITCH, VIA, VIA_PAD, via
 
 # local interconnect bridges, in dbu
 BRIDGE = 68

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from cuecell.spice import figures
+from .spice import figures
 
 GM_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
@@ -212,7 +212,7 @@ def larger(values):
 
 def run_folder(argv):
     if len(argv) > 1:
-        raise WakeError("usage: python3 -m cuecell.wake [RUN_FOLDER]")
+        raise WakeError("usage: python3 -m cuecell.analysis.wake [RUN_FOLDER]")
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise WakeError("no run folder given and SIGNOFF_DIR is not set")
@@ -220,7 +220,7 @@ def run_folder(argv):
 
 
 def read_figures(folder):
-    """The bench's printed figures, from run.log as signoff names it or run.out as cuecell.spice does."""
+    """The bench's printed figures, from run.log as signoff names it or run.out as cuecell.analysis.spice does."""
     for name in LOGS:
         path = folder / name
         if path.is_file():
@@ -306,7 +306,7 @@ def main(argv=None):
     try:
         result = measure(run_folder(argv))
     except WakeError as error:
-        print(f"cuecell.wake: {error}", file=sys.stderr)
+        print(f"cuecell.analysis.wake: {error}", file=sys.stderr)
         return 1
     for name in ORDER:
         print(f"{name} = {result[name]:.6f}")

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .netlist import (
+from ..netlist import (
     MODEL_PREFIX, MOS_MODELS, Device, NetlistError, find_subckt, parse_assignments, parse_count, parse_size, ports,
     read_devices,
 )
@@ -265,7 +265,7 @@ def _show(model, nets):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m cuecell.units",
+        prog="python -m cuecell.checks.units",
         description="compare unit W, L and counts of extracted netlists with their schematics",
     )
     parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -275,7 +275,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if len(set(args.cells)) != len(args.cells):
-        print("cuecell.units: a cell is named twice", file=sys.stderr)
+        print("cuecell.checks.units: a cell is named twice", file=sys.stderr)
         return 1
 
     status = 0

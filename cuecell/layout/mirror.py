@@ -1,7 +1,9 @@
 from fractions import Fraction
 
-from .kit import DEVICE_GRID, ParameterError, mos, to_dbu
-from .pair import Row, Terminals, draw_rows, label_tracks, parse_pattern
+from .kit import ParameterError, checked_mos
+from .pair import Row, Terminals, draw_rows
+from .pattern import parse_pattern
+from .routing import label_tracks
 
 
 class CascodeMirror:
@@ -65,7 +67,7 @@ class CascodeMirror:
             pattern = interleave(self.counts)
         if "/" in str(pattern):
             raise ParameterError("pattern", f"'{pattern}' must be one row; the cascodes take the row beside it")
-        self.pattern = parse_pattern(pattern, self.devices)[0]
+        self.pattern = parse_pattern(pattern, self.devices, Terminals)[0]
         for letter, count in self.counts.items():
             if self.pattern.count(letter) != count:
                 raise ParameterError(
@@ -106,14 +108,7 @@ def checked_unit(parameter, unit):
         device, w, l = unit
     except (TypeError, ValueError):
         raise ParameterError(parameter, f"{unit!r} is not (device, w, l)") from None
-    kind = mos(device)
-    w_dbu = to_dbu(parameter, w, DEVICE_GRID)
-    l_dbu = to_dbu(parameter, l, DEVICE_GRID)
-    if w_dbu < to_dbu(parameter, kind.wmin):
-        raise ParameterError(parameter, f"w {w} um is below the minimum width {kind.wmin} um of {device}")
-    if l_dbu < to_dbu(parameter, kind.lmin):
-        raise ParameterError(parameter, f"l {l} um is below the minimum length {kind.lmin} um of {device}")
-    return kind, w_dbu, l_dbu
+    return checked_mos(device, w, l, parameter, parameter)
 
 
 def mos_set(name, members, rail):

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from .cells import schematic_devices
 from .kit import DEVICE_GRID, ParameterError, to_dbu
 from .magic import TclScript
-from .pair import bounding_box, parse_pattern
+from .pattern import parse_pattern
+from .routing import bounding_box
 
 # routing in dbu
 TRACK = 80

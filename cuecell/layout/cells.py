@@ -15,14 +15,7 @@ def pair_in_ring(cell, devices, ports, members, pattern, rail, set_name):
     if len(members) < 2:
         raise ParameterError("members", f"{cell} needs at least two matched devices")
     chosen = schematic_devices(cell, devices, members)
-    first = next(iter(chosen.values()))
-    for letter, device in chosen.items():
-        if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
-            raise ParameterError("members", f"{device.name} is not the same unit as {first.name}")
-        if device.nf != 1:
-            raise ParameterError("members", f"{device.name} has nf={device.nf}; draw units with nf=1")
-        if len(device.nets) != 4 or device.nets[3] != rail:
-            raise ParameterError("members", f"the body of {device.name} is not on the rail {rail}")
+    first = same_units(chosen.values(), rail, "members")
 
     terminals = {letter: Terminals(device.name, device.nets[0], device.nets[1], device.nets[2])
                  for letter, device in chosen.items()}
@@ -45,14 +38,7 @@ def mirror_in_ring(cell, devices, ports, members, cascodes, rail, set_names, pat
     """A cascode mirror of schematic devices inside a guard ring tied to its rail."""
     def unit_of(names, parameter):
         chosen = list(schematic_devices(cell, devices, dict(enumerate(names)), parameter).values())
-        first = chosen[0]
-        for device in chosen:
-            if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
-                raise ParameterError(parameter, f"{device.name} is not the same unit as {first.name}")
-            if device.nf != 1:
-                raise ParameterError(parameter, f"{device.name} has nf={device.nf}; draw units with nf=1")
-            if len(device.nets) != 4 or device.nets[3] != rail:
-                raise ParameterError(parameter, f"the body of {device.name} is not on the rail {rail}")
+        first = same_units(chosen, rail, parameter)
         return chosen, (first.model, first.w, first.l)
 
     def terminals(device):
@@ -87,6 +73,20 @@ def ring_around(script, array, rail, tap=None, clearance=RING_CLEARANCE):
     for track in array.tracks[rail]:
         ring.strap(script, track)
     return {"net": rail, "tap": tap}
+
+
+def same_units(chosen, rail, parameter):
+    """The first of a set of schematic MOS devices, once all are single-finger units of one size on the rail."""
+    chosen = list(chosen)
+    first = chosen[0]
+    for device in chosen:
+        if (device.model, device.w, device.l, device.nf) != (first.model, first.w, first.l, first.nf):
+            raise ParameterError(parameter, f"{device.name} is not the same unit as {first.name}")
+        if device.nf != 1:
+            raise ParameterError(parameter, f"{device.name} has nf={device.nf}; draw units with nf=1")
+        if len(device.nets) != 4 or device.nets[3] != rail:
+            raise ParameterError(parameter, f"the body of {device.name} is not on the rail {rail}")
+    return first
 
 
 def schematic_devices(cell, devices, members, parameter="members"):

@@ -106,7 +106,7 @@ def main(argv=None):
     cells = sys.argv[1:] if argv is None else list(argv)
     try:
         if not cells:
-            raise MatchError("no cell named; usage: python3 -m cuecell.match CELL...")
+            raise MatchError("no cell named; usage: python3 -m cuecell.checks.match CELL...")
         if len(set(cells)) != len(cells):
             raise MatchError("a cell is named twice")
         run_dir = os.environ.get("SIGNOFF_DIR")
@@ -123,7 +123,7 @@ def main(argv=None):
         results = set_mismatches(declarations, currents)
         worst, _ = worst_mismatch(declarations, currents)
     except MatchError as error:
-        print(f"cuecell.match: {error}", file=sys.stderr)
+        print(f"cuecell.checks.match: {error}", file=sys.stderr)
         return 1
 
     for cell, name, percent in results:

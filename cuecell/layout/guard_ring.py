@@ -1,12 +1,12 @@
-from .kit import ParameterError, to_dbu
+from .kit import CONTACT, DBU_UM, NWELL_ENCLOSURE, ParameterError, to_dbu
+from .routing import CONTACT_STOP, VIA, VIA_PAD
 
-CONTACT = 34
-CONTACT_STOP = 110
-NWELL_ENCLOSURE = 36
-VIA = 52
-VIA_PAD = 64
+# narrower metal1 on the ring breaks met1.4
+MIN_WIDTH = 46
 # tap to the enclosed devices and wires
 MIN_CLEARANCE = 60
+# metal2 strap past the ring's via
+STRAP_OVERHANG = 20
 
 
 class GuardRing:
@@ -18,8 +18,9 @@ class GuardRing:
         if not net:
             raise ParameterError("net", "a ring is tied to a named net")
         self.width = to_dbu("width", width)
-        if self.width < 46:
-            raise ParameterError("width", f"{width} um is below 0.23 um, where metal1 on the ring breaks met1.4")
+        if self.width < MIN_WIDTH:
+            raise ParameterError(
+                "width", f"{width} um is below {MIN_WIDTH * DBU_UM:.2f} um, where metal1 on the ring breaks met1.4")
         self.box = tuple(to_dbu("box", value) for value in box)
         x1, y1, x2, y2 = self.box
         inner = 2 * (CONTACT_STOP + self.width)
@@ -30,8 +31,8 @@ class GuardRing:
             need = (ex1 - MIN_CLEARANCE, ey1 - MIN_CLEARANCE, ex2 + MIN_CLEARANCE, ey2 + MIN_CLEARANCE)
             if x1 > need[0] or y1 > need[1] or x2 < need[2] or y2 < need[3]:
                 raise ParameterError(
-                    "box", f"{box} does not hold the enclosed shapes with {MIN_CLEARANCE * 0.005:.2f} um "
-                    f"clearance; it needs at least ({', '.join(f'{v * 0.005:.3f}' for v in need)})")
+                    "box", f"{box} does not hold the enclosed shapes with {MIN_CLEARANCE * DBU_UM:.2f} um "
+                    f"clearance; it needs at least ({', '.join(f'{v * DBU_UM:.3f}' for v in need)})")
         self.tap = tap
         self.net = net
 
@@ -77,7 +78,7 @@ class GuardRing:
         centre_x = x1 - self.width // 2
         _, ty1, tx2, ty2 = track
         centre_y = (ty1 + ty2) // 2
-        script.paint("metal2", (centre_x - VIA // 2 - 20, ty1, tx2, ty2))
+        script.paint("metal2", (centre_x - VIA // 2 - STRAP_OVERHANG, ty1, tx2, ty2))
         script.paint("metal1", (centre_x - VIA // 2, centre_y - VIA_PAD // 2, centre_x + VIA // 2, centre_y + VIA_PAD // 2))
         script.paint("via1", (centre_x - VIA // 2, centre_y - VIA // 2, centre_x + VIA // 2, centre_y + VIA // 2))
 

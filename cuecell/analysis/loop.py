@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from . import spice
-from .netlist import MODEL_PREFIX, NetlistError
+from ..netlist import MODEL_PREFIX, NetlistError
 
 # written by benches/core/loop.sp into its run folder
 PROBE_DATA = "loop.data"

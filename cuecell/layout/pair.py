@@ -1,25 +1,15 @@
-import re
 from dataclasses import dataclass
-from fractions import Fraction
 
-from .kit import DBU_UM, DEVICE_GRID, Mos, ParameterError, mos, to_dbu
+from .kit import CONTACT, DBU_UM, NWELL_ENCLOSURE, Mos, ParameterError, checked_mos
+from .pattern import parse_pattern
+from .routing import (CONTACT_STOP, MARGIN, MCON_PAD, STRIP, TRACK, TRACK_PITCH, VIA, VIA_PAD, bounding_box,
+                      label_tracks, via)
 
-# routing in dbu (5 nm)
-STRIP = 46
-VIA = 52
-VIA_PAD = 64
-TRACK = 80
-TRACK_PITCH = 120
-MARGIN = 60
+# unit placement in dbu (5 nm)
 DIFF_EXTENSION = 58
 DIFF_GAP = 54
 STRIP_OFFSET = 29
 TAP = 82
-TAP_CONTACT = 34
-TAP_CONTACT_STOP = 110
-MCON = 34
-MCON_PAD = 58
-NWELL_ENCLOSURE = 40
 
 
 @dataclass(frozen=True)
@@ -50,14 +40,8 @@ class CommonCentroidPair:
     """Unit devices of one kind placed from a pattern, each routed to its own nets."""
 
     def __init__(self, device, w, l, pattern, devices, rail):
-        self.mos = mos(device)
-        self.w = to_dbu("w", w, DEVICE_GRID)
-        self.l = to_dbu("l", l, DEVICE_GRID)
-        if self.w < to_dbu("w", self.mos.wmin):
-            raise ParameterError("w", f"{w} um is below the minimum width {self.mos.wmin} um of {device}")
-        if self.l < to_dbu("l", self.mos.lmin):
-            raise ParameterError("l", f"{l} um is below the minimum length {self.mos.lmin} um of {device}")
-        self.rows = parse_pattern(pattern, devices)
+        self.mos, self.w, self.l = checked_mos(device, w, l)
+        self.rows = parse_pattern(pattern, devices, Terminals)
         if not rail:
             raise ParameterError("rail", "a rail net is needed for the dummies")
         self.devices = dict(devices)
@@ -230,13 +214,13 @@ def draw_rows(script, rows, rail):
         middle = (bottom + top) // 2
         paint(tap, (left, bottom, right, top))
         paint("locali", (left, bottom, right, top))
-        paint(contact, (left + TAP_CONTACT_STOP, middle - TAP_CONTACT // 2,
-                        right - TAP_CONTACT_STOP, middle + TAP_CONTACT // 2))
+        paint(contact, (left + CONTACT_STOP, middle - CONTACT // 2,
+                        right - CONTACT_STOP, middle + CONTACT // 2))
         below = [centre for net, centre in tracks
                  if net == rail and bottom - MARGIN - TRACK < centre < bottom]
         jumper_bottom = below[0] - VIA_PAD // 2 if below else middle - MCON_PAD // 2
         for x in (jumper_left, jumper_right):
-            paint("viali", (x - MCON // 2, middle - MCON // 2, x + MCON // 2, middle + MCON // 2))
+            paint("viali", (x - CONTACT // 2, middle - CONTACT // 2, x + CONTACT // 2, middle + CONTACT // 2))
             paint("metal1", (x - VIA // 2, jumper_bottom, x + VIA // 2, rail_centre + VIA_PAD // 2))
             for centre in [rail_centre] + below:
                 via(paint, x, centre)
@@ -247,59 +231,3 @@ def draw_rows(script, rows, rail):
         well = (x1 - NWELL_ENCLOSURE, y1 - NWELL_ENCLOSURE, x2 + NWELL_ENCLOSURE, y2 + NWELL_ENCLOSURE)
         paint("nwell", well)
     return result, bounding_box([rect for _, rect in painted] + [(left_edge, y, right_edge, 0)])
-
-
-def label_tracks(script, tracks, order, what):
-    """Label each net on its first track, with ports numbered in the given order."""
-    missing = [net for net in order if net not in tracks]
-    if missing:
-        raise ParameterError("ports", f"{', '.join(missing)} is not a terminal of this {what}")
-    for index, net in enumerate(order, start=1):
-        script.port(net, "metal2", tracks[net][0], index)
-
-
-def via(paint, x, y):
-    paint("metal1", (x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2))
-    paint("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-
-
-def bounding_box(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
-
-
-def parse_pattern(pattern, devices, kind=Terminals, parameter="devices", noun="device"):
-    if not isinstance(pattern, str) or not pattern:
-        raise ParameterError("pattern", "an empty pattern")
-    rows = pattern.split("/")
-    if any(not re.fullmatch(r"[A-Z]+", row) for row in rows):
-        raise ParameterError("pattern", f"'{pattern}' must be rows of capital letters joined by '/'")
-    if len({len(row) for row in rows}) != 1:
-        raise ParameterError("pattern", f"rows of '{pattern}' differ in length")
-    if "D" in pattern:
-        raise ParameterError("pattern", "'D' is the dummy, which is placed automatically")
-    letters = set(pattern) - {"/"}
-    unknown = sorted(letters - set(devices))
-    if unknown:
-        raise ParameterError("pattern", f"letter {', '.join(unknown)} of '{pattern}' has no {noun}")
-    unused = sorted(set(devices) - letters)
-    if unused:
-        raise ParameterError(parameter, f"{noun} {', '.join(unused)} has no unit in '{pattern}'")
-    for letter, terminals in devices.items():
-        if not isinstance(terminals, kind):
-            raise ParameterError(parameter, f"{noun} {letter} needs {kind.__name__}")
-
-    centroids = {}
-    for letter in sorted(letters):
-        places = [(column, row) for row, text in enumerate(rows) for column, found in enumerate(text)
-                  if found == letter]
-        count = len(places)
-        centroids[letter] = (Fraction(sum(p[0] for p in places), count),
-                             Fraction(sum(p[1] for p in places), count))
-    first = next(iter(centroids.values()))
-    for letter, centroid in centroids.items():
-        if centroid != first:
-            raise ParameterError(
-                "pattern", f"the centroid of {letter} in '{pattern}' is at "
-                f"({float(centroid[0])}, {float(centroid[1])}), not at ({float(first[0])}, {float(first[1])})")
-    return rows

@@ -26,7 +26,10 @@ cuecell draws matched analog layout primitives on SKY130 (sky130A) and builds a 
 
 | Path | Contents |
 |---|---|
-| `cuecell/` | primitives (`pair.py`, `mirror.py`, `resistor.py`, `mim.py`, `pnp.py`, `guard_ring.py`) and the cells built from them (`cells.py`), the Magic Tcl writer and runner (`magic.py`), the netlist reader, the geometry check (`geometry.py`), the unit-size check (`units.py`), the `match` post-processing, the ngspice runner (`spice.py`), the sizing model (`sizing.py`) and the half-circuit study (`study.py`) |
+| `cuecell/layout/` | the kit's device table and rules (`kit.py`), the Magic Tcl writer and runner (`magic.py`), pattern and routing helpers, the primitives (`pair.py`, `mirror.py`, `resistor.py`, `mim.py`, `pnp.py`, `guard_ring.py`) and the cells built from them (`cells.py`) |
+| `cuecell/checks/` | matched-set declarations, the geometry check (`geometry.py`), the unit-size check (`units.py`) and the `match` post-processing |
+| `cuecell/analysis/` | the ngspice runner (`spice.py`), the sizing model (`sizing.py`), the loop and wake-up measurements and the half-circuit study (`study.py`) |
+| `cuecell/netlist.py` | xschem netlisting and the netlist reader that all three parts share |
 | `design/gm_cell/` | xschem schematics and symbols, `params.spice` with the operating values (VCM, Io, VCON_MIN, VCON_MAX, cascode biases), and `layout.py`, which places the primitives of each cell |
 | `benches/` | ngspice testbenches: `match.sp`, which signoff runs, and `core/`, the half-circuit study's |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
