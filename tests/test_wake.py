@@ -2,18 +2,20 @@ import math
 import os
 import re
 import shutil
+import struct
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from cuecell.analysis import wake
+from cuecell.analysis import study, wake
 from cuecell.analysis.spice import SpiceError, assemble, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "core"
 REFERENCE = ROOT / "tests" / "cases" / "benches" / "gm_core_wake_reference.spice"
+RAW_CASES = ROOT / "tests" / "cases" / "wake"
 PARAMS = {"vcm": 1.0, "vcp": 0.8, "vcn": 0.6, "ibias": 1e-6, "vcon_min": 0.6, "vcon_max": 1.2,
           "gm_target": 30, "t_sleep": 20e-6}
 
@@ -69,8 +71,11 @@ def test_settled_values(nominal):
     assert printed["vcon_target"] == pytest.approx(0.875, abs=1e-5)
     assert printed["gm_settled"] == pytest.approx(30e-6, rel=1e-6)
     # 30 uA/V at 40 mV drives 1.2 uA of differential current, half of it through vshort
-    shorted = wake.read_raw(folder / "wake_cold.raw")["i(vshort)"]
-    assert shorted[-1] == pytest.approx(0.6e-6, rel=1e-5)
+    vectors = wake.read_raw(folder / "wake_cold.raw")
+    assert vectors["i(vshort)"][-1] == pytest.approx(0.6e-6, rel=1e-5)
+    # ngspice writes the names in lower case, as v(node) and i(source)
+    assert all(name == "time" or re.fullmatch(r"[vi]\([^A-Z()]+\)", name) for name in vectors)
+    assert {"v(xdut.g5)", "v(xfind.vcpi)", "i(vshort)", "i(vsupply)", "i(vpin)"} <= set(vectors)
     # ref_cm_offset, forced through 1 ohm against the 80 nA of the bench's CMFB
     assert printed["vcm_settled"] == pytest.approx(0.996, abs=1e-6)
     assert printed["cm_error"] == pytest.approx(-4.0, abs=1e-3)
@@ -171,16 +176,31 @@ def test_search_instance_is_not_checked(high_vcpi, tmp_path, capsys):
 # inputs that must fail
 
 def replace(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    data = path.read_bytes()
+    assert old.encode() in data
+    path.write_bytes(data.replace(old.encode(), new.encode(), 1))
 
 
 def swap(path, first, second):
-    text = path.read_text()
-    assert f"\t{first}\t" in text and f"\t{second}\t" in text
-    text = text.replace(f"\t{first}\t", "\tswapped\t").replace(f"\t{second}\t", f"\t{first}\t")
-    path.write_text(text.replace("\tswapped\t", f"\t{second}\t"))
+    data = path.read_bytes()
+    first, second = f"\t{first}\t".encode(), f"\t{second}\t".encode()
+    assert first in data and second in data
+    data = data.replace(first, b"\tswapped\t").replace(second, first)
+    path.write_bytes(data.replace(b"\tswapped\t", second))
+
+
+def poke(path, name, point, value):
+    """Overwrite one value of a binary raw file."""
+    data = path.read_bytes()
+    header = data.index(b"Binary:\n") + len(b"Binary:\n")
+    names = re.findall(rb"^\t\d+\t(\S+)\t", data[:header], flags=re.MULTILINE)
+    offset = header + 8 * (point * len(names) + names.index(name.encode()))
+    path.write_bytes(data[:offset] + struct.pack("<d", value) + data[offset + 8:])
+
+
+def truncate(path):
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2 + 3])
 
 
 def reprint(path, name, value):
@@ -191,11 +211,12 @@ def reprint(path, name, value):
 
 @pytest.mark.parametrize("spoil, message", [
     (lambda folder: (folder / "wake_cold.raw").unlink(), "no raw file"),
-    (lambda folder: (folder / "wake_sleep.raw").write_text(""), "no variable list"),
-    (lambda folder: replace(folder / "wake_cold.raw", "\n\t1.000000000000000e+00\n", "\n\t1.0000000O0000000e+00\n"),
-     "not a number"),
-    (lambda folder: replace(folder / "wake_sleep.raw", "No. Points: ", "No. Points: 1"), "entries after"),
+    (lambda folder: (folder / "wake_sleep.raw").write_bytes(b""), "0 plots with data"),
+    (lambda folder: poke(folder / "wake_cold.raw", "v(xdut.g3)", 100, math.inf), "v(xdut.g3) at point 100 is inf"),
+    (lambda folder: truncate(folder / "wake_sleep.raw"), "Not enough data"),
+    (lambda folder: replace(folder / "wake_sleep.raw", "No. Points: ", "No. Points: O"), "unreadable raw file"),
     (lambda folder: replace(folder / "wake_cold.raw", "\tv(xdut.g5)\t", "\tv(xdut.g6)\t"), "no vector v(xdut.g5)"),
+    (lambda folder: replace(folder / "wake_cold.raw", "\tv(xdut.g5)\t", "\tV(xdut.g5)\t"), "no vector v(xdut.g5)"),
     (lambda folder: replace(folder / "run.out", "gm_settled =", "gm_settle ="), "no figure gm_settled"),
     (lambda folder: replace(folder / "run.out", "g5_tolerance = 7.0", "g5_tolerance = 7.O"),
      "no figure g5_tolerance"),
@@ -205,12 +226,130 @@ def reprint(path, name, value):
     (lambda folder: reprint(folder / "run.out", "gm_settled", "-3e-05"), "is not positive"),
     (lambda folder: swap(folder / "wake_sleep.raw", "v(pd)", "v(pdcold)"), "the sleep start begins with PD high"),
     (lambda folder: reprint(folder / "run.out", "t_release_cold", "2.011e-06"), "t_release_cold = 2.011e-06"),
-], ids=["no_raw", "empty_raw", "garbled_value", "short_raw", "missing_vector", "missing_figure",
+], ids=["no_raw", "empty_raw", "infinite_value", "truncated_raw", "garbled_raw_header", "missing_vector",
+        "upper_case_vector", "missing_figure",
         "garbled_figure", "run_log_first", "swapped_pd_edge", "pd_never_falls", "negative_gm", "sleep_start_asleep",
         "release_11ns_late"])
 def test_bad_input_fails(spoil, message, copy, capsys):
     spoil(copy)
     fails(copy, message, capsys)
+
+
+# binary raw files
+
+def test_rc_step():
+    vectors = wake.read_raw(RAW_CASES / "rc_step.raw")
+    assert list(vectors) == ["time", "v(in)", "v(out)", "i(vstep)"]
+    time, out = vectors["time"], vectors["v(out)"]
+    # tau = 1 kOhm * 1 nF from the middle of the 1 ns rise, so 1 % is reached at tau ln 100 + 0.5 ns
+    assert wake.settling_time(time, out, 0.99, 1.01, 0) == pytest.approx(1e-6 * math.log(100) + 0.5e-9, rel=1e-3)
+    for now, value in zip(time, out):
+        if now > 1e-9:
+            assert value == pytest.approx(1 - math.exp(-(now - 0.5e-9) / 1e-6), abs=5e-4)
+    for current, outside, inside in zip(vectors["i(vstep)"], vectors["v(out)"], vectors["v(in)"]):
+        assert current == pytest.approx((outside - inside) / 1e3, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing", "no raw file"),
+    ("rc_step_truncated", "Not enough data"),
+    ("rc_step_garbled_header", "invalid literal"),
+    ("rc_step_header_cut", "0 plots with data"),
+    ("rc_step_short_count", "for 78 points of 4 variables"),
+    ("rc_step_trailing_bytes", "for 79 points of 4 variables"),
+    ("rc_step_nan", "v(out) at point 20 is nan"),
+    ("rc_step_time_repeat", "time does not increase at point 20"),
+    ("rc_step_ascii", "not a binary raw file"),
+])
+def test_bad_raw_fails(name, message):
+    path = RAW_CASES / f"{name}.raw"
+    with pytest.raises(wake.WakeError, match=re.escape(message)) as error:
+        wake.read_raw(path)
+    assert str(error.value).startswith(f"{path}: ")
+
+
+def test_header_size():
+    data = (RAW_CASES / "rc_step.raw").read_bytes()
+    assert wake.header_size(RAW_CASES / "rc_step.raw") == data.index(b"Binary:\n") + len(b"Binary:\n")
+    with pytest.raises(wake.WakeError, match="no 'Binary:' line"):
+        wake.header_size(RAW_CASES / "rc_step_ascii.raw")
+
+
+def rebuild(path, points, columns):
+    """The rc step with its first points and columns only."""
+    data = (RAW_CASES / "rc_step.raw").read_bytes()
+    header, _, body = data.partition(b"Binary:\n")
+    total = int(re.search(rb"No. Variables: (\d+)", header).group(1))
+    lines = header.decode().splitlines(keepends=True)
+    start = lines.index("Variables:\n") + 1
+    lines[start + columns:start + total] = []
+    text = re.sub(r"No. Points: \d+", f"No. Points: {points}", "".join(lines))
+    text = re.sub(r"No. Variables: \d+", f"No. Variables: {columns}", text)
+    values = struct.unpack(f"<{len(body) // 8}d", body)
+    kept = [value for index, value in enumerate(values[:points * total]) if index % total < columns]
+    path.write_bytes(text.encode() + b"Binary:\n" + struct.pack(f"<{len(kept)}d", *kept))
+    return path
+
+
+@pytest.mark.parametrize("points, columns, message", [
+    (2, 2, None),
+    (1, 4, "4 variables and 1 points"),
+    (79, 1, "1 variables and 79 points"),
+], ids=["two_each", "one_point", "time_alone"])
+def test_raw_size_limits(points, columns, message, tmp_path):
+    path = rebuild(tmp_path / "rc_step.raw", points, columns)
+    if message is None:
+        assert list(wake.read_raw(path)) == ["time", "v(in)"][:columns]
+        return
+    with pytest.raises(wake.WakeError, match=re.escape(message)):
+        wake.read_raw(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Flags: real\n", "Flags: real padded\n", "flags 'real padded'"),
+    ("No. Variables: 4", "No. Variables: 5", "the header counts 5 variables, but 4 are listed"),
+    ("\t0\ttime\t", "\t0\ttimer\t", "the first variable is timer"),
+    ("\t2\tv(out)\t", "\t2\tv(in)\t", "occurs more than once"),
+], ids=["flags", "variable_count", "not_time", "repeated_name"])
+def test_bad_raw_header_fails(old, new, message, tmp_path):
+    path = tmp_path / "rc_step.raw"
+    shutil.copy(RAW_CASES / "rc_step.raw", path)
+    replace(path, old, new)
+    with pytest.raises(wake.WakeError, match=re.escape(message)):
+        wake.read_raw(path)
+
+
+def test_names_keep_their_case(tmp_path):
+    # spicelib looks names up without regard to case, but the vectors keep them as written
+    path = tmp_path / "rc_step.raw"
+    shutil.copy(RAW_CASES / "rc_step.raw", path)
+    replace(path, "\tv(out)\t", "\tV(OUT)\t")
+    vectors = wake.read_raw(path)
+    assert "V(OUT)" in vectors
+    with pytest.raises(wake.WakeError, match=re.escape("no vector v(out)")):
+        wake.vector(vectors, "v(out)")
+
+
+@pytest.mark.parametrize("spoil", [None, lambda folder: poke(folder / "wake_cold.raw", "time", 5, 0.0)],
+                         ids=["measured", "failed"])
+def test_study_removes_raw_files(spoil, copy, tmp_path, monkeypatch):
+    # a good measurement removes the raw files, a failed one leaves them to be looked at
+    def run(deck, folder):
+        shutil.copytree(copy, folder)
+        if spoil:
+            spoil(folder)
+        return figures((folder / "run.out").read_text(), folder)
+
+    monkeypatch.setattr(study.spice, "run", run)
+    folder = tmp_path / "point"
+    job = ("wakeup", "tt", 30, 1, False)
+    if spoil is None:
+        assert study.run_one(job, "", folder)["t_wake"] == pytest.approx(1.98, abs=0.003)
+        assert not list(folder.glob("*.raw"))
+        return
+    with pytest.raises(wake.WakeError, match="time does not increase at point 5"):
+        study.run_one(job, "", folder)
+    assert sorted(path.name for path in folder.glob("*.raw")) == ["wake_cold.raw", "wake_sleep.raw"]
 
 
 def test_release_9ns_late_passes(copy, capsys):

@@ -111,7 +111,7 @@ print g5_tolerance
 alter vbiasscale dc = 1
 
 print v_test t_release_cold t_release_sleep
-set filetype=ascii
+set filetype=binary
 
 * gear integration, because the trapezoidal rule leaves the current through vshort ringing by about 1 %
 option method=gear

@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from spicelib import RawRead
+
 from .spice import figures
 
 GM_TOLERANCE = 0.01
@@ -35,68 +37,41 @@ def raw_path(folder, start):
 
 
 def read_raw(path):
-    """Return the vectors of an ascii ngspice raw file as {name: [values]}, time first."""
+    """Return the vectors of an ngspice binary raw file as {name: [values]}, time first."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise WakeError(f"{path}: no raw file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WakeError(f"{path}: unreadable raw file ({error})") from None
+    if not path.is_file():
+        raise WakeError(f"{path}: no raw file")
 
-    # header
-    header = {}
-    number = 0
-    while number < len(lines) and lines[number].strip() != "Variables:":
-        key, colon, value = lines[number].partition(":")
-        if not colon:
-            raise WakeError(f"{path} line {number + 1}: not a header line: {lines[number]!r}")
-        header[key.strip()] = value.strip()
-        number += 1
-    if number == len(lines):
-        raise WakeError(f"{path}: no variable list")
-    if header.get("Flags") != "real":
-        raise WakeError(f"{path}: flags {header.get('Flags')!r}, expected real data")
+    # spicelib raises ValueError, KeyError and its own errors on a damaged header, so any error is a bad file
     try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise WakeError(f"{path}: the variable or point count is missing or garbled") from None
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise WakeError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
+
+    # spicelib skips a plot without a data section and anything past the header's point count,
+    # so the plot, the counts and the file size are checked here
+    if raw.get_nr_plots() != 1:
+        raise WakeError(f"{path}: {raw.get_nr_plots()} plots with data, expected one transient")
+    if raw.raw_type != "binary:":
+        raise WakeError(f"{path}: not a binary raw file")
+    if raw.flags != ["real"]:
+        raise WakeError(f"{path}: flags {' '.join(raw.flags)!r}, expected real data")
+    names = raw.get_trace_names()
+    count, points = len(names), raw.nPoints
+    if raw.nVariables != count:
+        raise WakeError(f"{path}: the header counts {raw.nVariables} variables, but {count} are listed")
     if count < 2 or points < 2:
         raise WakeError(f"{path}: {count} variables and {points} points, too few for a transient")
-
-    # variable list
-    names = []
-    for index in range(count):
-        number += 1
-        fields = lines[number].split() if number < len(lines) else []
-        if len(fields) != 3 or fields[0] != str(index):
-            raise WakeError(f"{path} line {number + 1}: expected variable {index}, got {' '.join(fields)!r}")
-        if fields[1] in names:
-            raise WakeError(f"{path} line {number + 1}: variable {fields[1]} appears twice")
-        names.append(fields[1])
-    number += 1
     if names[0] != "time":
         raise WakeError(f"{path}: the first variable is {names[0]}, not time; not a transient")
-    if number >= len(lines) or lines[number].strip() != "Values:":
-        raise WakeError(f"{path} line {number + 1}: expected 'Values:'")
+    size = path.stat().st_size
+    expected = header_size(path) + 8 * count * points
+    if size != expected:
+        raise WakeError(f"{path}: {size} bytes, expected {expected} for {points} points of {count} variables")
 
-    # values: each point is its index and then one value a line
-    tokens = "\n".join(lines[number + 1:]).split()
-    width = count + 1
-    if len(tokens) != points * width:
-        raise WakeError(f"{path}: {len(tokens)} entries after 'Values:', expected {points} points of {count} variables")
-    for point in range(points):
-        if tokens[point * width] != str(point):
-            raise WakeError(f"{path}: expected point {point}, got {tokens[point * width]!r}")
     vectors = {}
-    for index, name in enumerate(names):
-        column = tokens[index + 1::width]
-        try:
-            values = list(map(float, column))
-        except ValueError:
-            point, token = next((point, token) for point, token in enumerate(column) if not _is_number(token))
-            raise WakeError(f"{path}: {name} at point {point} is {token!r}, not a number") from None
+    for name in names:
+        values = raw.get_wave(name).tolist()
         if not all(map(math.isfinite, values)):
             point = next(point for point, value in enumerate(values) if not math.isfinite(value))
             raise WakeError(f"{path}: {name} at point {point} is {values[point]}")
@@ -104,16 +79,20 @@ def read_raw(path):
 
     time = vectors["time"]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WakeError(f"{path}: time does not increase from point to point")
+        point = next(point for point in range(1, points) if time[point] <= time[point - 1])
+        raise WakeError(f"{path}: time does not increase at point {point}")
     return vectors
 
 
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
+def header_size(path):
+    """Bytes before the data, through the line 'Binary:'."""
+    size = 0
+    with path.open("rb") as file:
+        for line in file:
+            size += len(line)
+            if line.rstrip(b"\r\n") == b"Binary:":
+                return size
+    raise WakeError(f"{path}: no 'Binary:' line")
 
 
 def vector(vectors, name):
