@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -38,6 +39,14 @@ def refused(parameter, build, *args, **kwargs):
 
 def make_array(device=SMALL, pattern=ONE_TO_EIGHT, devices=TERMINALS, rail="VSS"):
     return PnpArray(device, pattern, devices, rail)
+
+
+def array_script(model, cell="array"):
+    array = make_array(model)
+    script = TclScript(cell)
+    array.draw(script)
+    array.label(script, PORTS)
+    return script
 
 
 def terminals(letters):
@@ -234,11 +243,24 @@ def test_one_to_eight_is_18_86_um_square():
 
 @pytest.mark.parametrize("model", sorted(PNP))
 def test_array_builds_clean(model, tmp_path):
-    array = make_array(model)
-    script = TclScript("array")
-    array.draw(script)
-    array.label(script, PORTS)
-    assert magic.run(script, tmp_path / "array").is_file()
+    assert magic.run(array_script(model), tmp_path / "array").is_file()
+
+
+def test_array_writes_only_its_top_cell():
+    lines = array_script(LARGE).text("array.gds").splitlines()
+    assert [line.strip() for line in lines if line.strip().startswith(("save", "writeall"))] == [
+        "save array", "writeall force array"]
+
+
+# Magic locks every cell file it reads, and a second build of the same kit device opens the kit's
+# cell read-only, so a build that writes that cell back fails
+def test_two_arrays_of_one_kit_device_build_at_once(tmp_path):
+    scripts = [array_script(LARGE) for _ in range(2)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        builds = [pool.submit(magic.run, script, tmp_path / f"array{index}") for index, script in enumerate(scripts)]
+        gds = [build.result() for build in builds]
+    assert gds[0].read_bytes() == gds[1].read_bytes()
+    assert [path.name for path in (tmp_path / "array0").glob("*.mag")] == ["array.mag"]
 
 
 def test_bias_pnp_builds_twice_the_same(tmp_path):

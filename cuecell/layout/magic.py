@@ -64,6 +64,7 @@ class TclScript:
         self.add(f"port make {index}")
 
     def text(self, gds_path):
+        written = " ".join([self.cell, *(f"${variable}" for variable in self.units.values())])
         body = [
             *self.lines[:2],
             # generator calls change the snap setting, so make every unit first
@@ -84,8 +85,10 @@ class TclScript:
             "select top cell",
             "drc why",
             'puts "cuecell-drc-why-end"',
+            # write the top cell and its generated units only, never a fixed cell read from the kit,
+            # because Magic opens that file read-only while another build holds its lock on it
             f"save {self.cell}",
-            'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
+            f"writeall force {written}",
         ]
         indented = "\n".join(f"    {line}" for line in body)
         return (

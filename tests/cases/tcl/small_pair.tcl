@@ -589,7 +589,7 @@ if {[catch {
     drc why
     puts "cuecell-drc-why-end"
     save small_pair
-    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    writeall force small_pair $unit0
 } message]} {
     puts "cuecell-tcl-error $message"
 } else {
