@@ -9,13 +9,15 @@ from pathlib import Path
 
 import pytest
 
+from cuecell.__main__ import load_layout_script
+from cuecell.analysis.spice import CORNERS, assemble, run
+from cuecell.checks import units
 from cuecell.layout import magic
 from cuecell.layout.kit import ParameterError
 from cuecell.layout.magic import TclScript
-from cuecell.netlist import Device, netlist
 from cuecell.layout.pair import Terminals
 from cuecell.layout.pnp import PNP, PnpArray, PnpTerminals, centred_pattern, pnp_array
-from cuecell.analysis.spice import CORNERS, assemble, run
+from cuecell.netlist import Device, netlist, ports, read_devices
 
 from magfile import read_mag
 
@@ -275,6 +277,72 @@ def test_bias_pnp_builds_twice_the_same(tmp_path):
         outputs.append((out / "gm_bias_pnp.gds").read_bytes())
     assert outputs[0] == outputs[1]
     assert (tmp_path / "first" / "gm_bias_pnp.matched.json").is_file()
+
+
+# resistance extraction
+
+def rc_netlist(gds, top, cell, folder):
+    """Magic's flat netlist of a built cell with wire resistance, its wire resistors named Rw as signoff names them."""
+    lines = [
+        "drc off",
+        f"gds read {gds}",
+        f"load {top}",
+        "flatten -dotoplabels flat",
+        "load flat",
+        # extresist extracts nothing until the box covers the cell
+        "select top cell",
+        "extract do local",
+        "extract all",
+        "extresist all",
+        "ext2spice lvs",
+        "ext2spice hierarchy off",
+        "ext2spice subcircuit top on",
+        "ext2spice extresist on",
+        "ext2spice -o flat.spice",
+    ]
+    (folder / "rc.tcl").write_text(
+        "if {[catch {\n" + "\n".join(lines) + "\n} message]} {\n    puts \"rc-error $message\"\n} else {\n"
+        "    puts rc-done\n}\nquit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), "rc.tcl"],
+                            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if "rc-done" not in result.stdout.split():
+        raise magic.MagicError(magic.tail(result.stdout + result.stderr))
+
+    text = (folder / "flat.spice").read_text()
+    if not re.search(r"^R", text, re.MULTILINE):
+        raise magic.MagicError(f"{folder / 'flat.spice'} holds no wire resistor")
+    text = re.sub(r"^\.subckt flat ", f".subckt {cell} ", text, flags=re.MULTILINE)
+    text = re.sub(r"^R", "Rw", text, flags=re.MULTILINE)
+    netlist_path = folder / f"{cell}.spice"
+    netlist_path.write_text(text)
+    return netlist_path
+
+
+def rc_unit_check(cell, spice, draw, folder):
+    devices, order = read_devices(spice, cell), ports(spice, cell)
+    script, _ = draw(devices, order)
+    gds = magic.run(script, folder / "build")
+    return units.check(cell, spice, rc_netlist(gds.resolve(), script.cell, cell, folder))
+
+
+def test_rc_extraction_of_a_pnp_pair_keeps_every_terminal(tmp_path):
+    def draw(devices, order):
+        return pnp_array("rc_pair", devices, order, {"A": "QA", "B": "QB"}, "AB/BA", "VSS", "Q")
+
+    result = rc_unit_check("rc_pair", CASES / "rc_pair.spice", draw, tmp_path)
+    assert result.problems == []
+    assert (result.matched, result.dummies) == (4, 12)
+
+
+# signoff/primitives.toml extracts gm_bias_pnp with capacitance only until this passes
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="known miss, tool: Magic's resistance extraction of the 1:8 array leaves two dummy emitters "
+                          "on a node that no wire resistor reaches")
+def test_rc_extraction_of_bias_pnp_keeps_every_terminal(bias_netlist, tmp_path):
+    draw = load_layout_script(ROOT / "design/gm_cell/layout.py").CELLS["gm_bias_pnp"]
+    result = rc_unit_check("gm_bias_pnp", bias_netlist, draw, tmp_path)
+    assert result.problems == []
+    assert (result.matched, result.dummies) == (9, 16)
 
 
 # simulation
