@@ -4,7 +4,7 @@ VENV_PYTHON := $(VENV)/bin/python
 CELLS := gm_input_pair gm_regulator_pair gm_pmos_mirror gm_nmos_mirror gm_io_sources gm_cm_sense gm_bias_pnp mim_load mim_load_pair
 SCHEMATICS := $(CELLS) gm_core
 SOURCES := $(wildcard cuecell/layout/*.py) cuecell/__main__.py cuecell/netlist.py design/gm_cell/layout.py
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/bias_pnp_rc.toml
 
 all: netlists layouts
 

@@ -4,7 +4,8 @@ Primitives
 Every primitive is a Python class that checks its parameters, adds Magic Tcl to a
 ``cuecell.layout.magic.TclScript`` and leaves the drawing to the kit's own generators.
 ``cuecell.layout.magic.run`` runs the script with ``magic -dnull`` and the kit's
-magicrc in a folder of its own, writes the ``.mag`` files and a GDS, and fails
+magicrc in a folder of its own, writes the GDS and the ``.mag`` files of the
+top cell and of the units it generated, and fails
 with Magic's message when Magic complains on stderr, when the Tcl raises, or
 when the cell's own Magic DRC count (style ``drc(full)``) is not zero. The
 library and structure dates of the GDS are cleared after the write, so two
@@ -13,6 +14,12 @@ builds of one source give the same bytes.
 The GDS is written before the DRC check. After a ``drc(full)`` check, Magic
 8.3.629 wrote the res_high_po segments without their RPM layer (86/20), and
 LVS then read every segment as a res_generic_po.
+
+A fixed cell of the kit, such as ``sky130_fd_pr__rf_pnp_05v5_W0p68L0p68``, is
+never written back. Magic locks every ``.mag`` file that it reads, and a second
+build that read the same kit cell opened it read-only and failed with ``Could
+not write file``. Writing it back also rewrote the file under ``$PDK_ROOT``
+whenever the build could.
 
 Coordinates are integers in Magic's internal unit of 5 nm.
 
@@ -598,11 +605,10 @@ Sign-off
 --------
 
 ``signoff run signoff/primitives.toml`` gave SIGNOFF PASS with the figures
-below on 2026-12-22, in the run that ``make test`` makes. Every MOS cell and
-``gm_cm_sense`` is extracted with wire resistance (``parasitics = "rc"``).
-``gm_bias_pnp`` and the MiM cells are extracted with capacitance only, because
-Magic's resistance extraction changed the pnp array's circuit
-(``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in the schematic``).
+below on 2026-12-22, in the run that ``make test`` makes. Every cell except
+``gm_bias_pnp`` is extracted with wire resistance (``parasitics = "rc"``).
+``gm_bias_pnp`` is extracted with capacitance only, for the reason given under
+*Extraction of the pnp array*.
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +652,7 @@ Magic's resistance extraction changed the pnp array's circuit
    * - C1, ``mim_load_pair``
      - 0.017676
      - 0.014795
-     - 0.019708
+     - 0.019602
    * - worst (``systematic_mismatch_pct``)
      - 0.020623
      - 0.016397
@@ -675,6 +681,38 @@ and metal4, so this part is most likely counted on top of the kit device, and
 the extracted load then reads about 3.6 % high at tt. In ``mim_load_pair`` the members
 carry 76.23 fF (C1A) and 76.42 fF (C1B) of wiring capacitance, and this
 difference of 0.19 fF is the mismatch measured.
+
+Extraction of the pnp array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic 8.3.629's resistance extraction of ``gm_bias_pnp`` puts the emitters of
+the two end dummies of the upper pattern row on a node that no wire resistor
+joins to VSS. The two dummies then read as a device of their own, and signoff
+refuses the netlist (``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in the
+schematic``). It happened in every run, with signoff's settings and with
+Magic's defaults. It depends on the whole cell: without any one of the four
+emitter tracks, with the dummy emitters left open, or in arrays of 3 × 3,
+3 × 5 and 4 × 4 units it does not happen, and in 5 × 5 and 7 × 7 arrays of
+either pnp size it does. A layout change that avoided it would hold only by
+chance, so the layout is left as it is.
+
+``signoff/primitives.toml`` therefore signs the array off with capacitance
+only, and ``signoff/bias_pnp_rc.toml`` extracts the same layout with wire
+resistance and stays open under two ``tool:`` rows of ``signoff/pending``. The
+stand-in is the capacitance-only sign-off with the unit-size and geometry
+checks, and a known miss in ``tests/test_pnp.py`` that extracts the array with
+wire resistance and fails while a terminal is lost, beside a 2 × 2 pnp array
+that extracts cleanly. The resistance left out is mostly emitter contact
+resistance, about 156 Ω for Q1 and 25 Ω for the eight units of Q8 together
+(0.13 mV on ΔV_BE at 1 µA a unit, if the model's own emitter resistance does
+not already hold it).
+
+``gm_cell`` is extracted flat with wire resistance, with the array inside it,
+because its binding rows are measured on that netlist. Whether Magic loses the
+dummy emitters there depends on the whole cell again, so it is tried on
+``gm_cell`` as drawn. If it fails there, the row stays open with a ``tool:``
+reason, and the cell is signed off on a netlist of the project's own through
+signoff's ``extracted`` setting only if that netlist matches the schematic.
 
 Geometry check
 --------------
