@@ -692,8 +692,8 @@ refuses the netlist (``pnp_05v5_w0p68l0p68: 3 in the layout, 2 in the
 schematic``). It happened in every run, with signoff's settings and with
 Magic's defaults. It depends on the whole cell: without any one of the four
 emitter tracks, with the dummy emitters left open, or in arrays of 3 × 3,
-3 × 5 and 4 × 4 units it does not happen, and in 5 × 5 and 7 × 7 arrays of
-either pnp size it does. A layout change that avoided it would hold only by
+3 × 5 and 4 × 4 units it does not happen, and in 5 × 5 arrays of either pnp
+size and in a 7 × 7 array it does. A layout change that avoided it would hold only by
 chance, so the layout is left as it is.
 
 ``signoff/primitives.toml`` therefore signs the array off with capacitance
