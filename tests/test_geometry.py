@@ -228,6 +228,8 @@ def test_label_on_no_metal_fails(tmp_path):
 TWO = '[{"name": "MA"}, {"name": "MB"}]'
 PNP = ('{"name": "Q", "kind": "pnp", "told_apart_by": "emitter", '
        '"members": [{"name": "QA", "emitter": "EA"}, {"name": "QB", "emitter": "EB"}]}')
+RES = ('{{"name": "R", "kind": "res", "told_apart_by": "ends", '
+       '"members": [{{"name": "R1", "ends": {}}}, {{"name": "R2", "ends": {}}}]}}')
 
 
 @pytest.mark.parametrize("text, message", [
@@ -241,6 +243,10 @@ PNP = ('{"name": "Q", "kind": "pnp", "told_apart_by": "emitter", '
      "member MA appears twice"),
     ('{"cell": "garbled", "sets": [' + PNP + ', ' + PNP + '], "rings": []}', "set Q is declared twice"),
     ('{"cell": "garbled", "sets": [], "rings": [{"net": "VSS", "tap": "x"}]}', "tap of 'p' or 'n'"),
+    ('{"cell": "garbled", "sets": [' + RES.format('["A", "C"]', '["C", "A"]') + '], "rings": []}',
+     "members R1 and R2 of set R share their ends"),
+    ('{"cell": "garbled", "sets": [' + RES.format('["A", "A"]', '["A", "B"]') + '], "rings": []}',
+     "member R1 of set R has both ends on A"),
 ])
 def test_garbled_declaration_fails(tmp_path, text, message):
     cell, sets, rings = draw.gate_row("garbled", "ABBA")

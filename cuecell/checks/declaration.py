@@ -83,7 +83,11 @@ def check_members(path, entry):
                 valid = is_name(value)
             if not valid:
                 raise DeclarationError(f"{path}: member {member['name']} of set {name} has no {terminal} net")
-        key = json.dumps(member[told_apart_by])
+            if terminal == "ends" and value[0] == value[1]:
+                raise DeclarationError(f"{path}: member {member['name']} of set {name} has both ends on {value[0]}")
+        # a resistor's ends are a pair without order
+        value = member[told_apart_by]
+        key = json.dumps(sorted(value) if told_apart_by == "ends" else value)
         if key in apart:
             raise DeclarationError(f"{path}: members {apart[key]} and {member['name']} of set {name} "
                                    f"share their {told_apart_by}, so they cannot be told apart")
