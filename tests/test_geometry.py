@@ -1,16 +1,21 @@
+import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from cuecell.checks.geometry import GeometryError, check_cell, main, moments, worst_offset
+from cuecell.__main__ import main as cuecell_command
+from cuecell.checks.geometry import GeometryError, Layout, assign, check_cell, main, moments, worst_offset
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "geometry"))
 import draw  # noqa: E402
 
 FAULT = ROOT / "tests" / "faults" / "guard_ring_gap.py"
+STRINGS = ROOT / "tests" / "cases" / "geometry"
 BUILT = ROOT / "build" / "layout" / "gm_input_pair"
 
 
@@ -111,7 +116,6 @@ def test_worst_set_named_in_both_orders(tmp_path, order):
 
 
 def test_moments_of_a_box_and_of_a_ring():
-    import klayout.db as db
     area, moment_x, moment_y = moments(db.Polygon(db.Box(0, 0, 4, 2)))
     assert (moment_x / area, moment_y / area) == (2, 1)
     ring = db.Polygon(db.Box(0, 0, 10, 10))
@@ -137,6 +141,128 @@ def test_pnp_and_capacitor_arrays(tmp_path):
     assert failures == [] and sets[0].worst_nm == 0
     sets, _, failures = check(tmp_path, draw.capacitor_array("caps_offset", "ABAB"))
     assert sets[0].worst_nm == pytest.approx(5000)
+
+
+# resistor strings with taps
+
+@pytest.fixture(scope="module")
+def strings(tmp_path_factory):
+    """The strings of tests/cases/geometry, drawn by the project's resistor string in Magic."""
+    folder = tmp_path_factory.mktemp("strings")
+    for cell in ("tapped_string", "tapped_string_reversed", "tapped_rows", "edge_taps", "centre_tap"):
+        status = cuecell_command(["layout", cell, "--script", str(STRINGS / "layout.py"),
+                                  "--netlist", str(STRINGS / "strings.spice"), "--out", str(folder / cell)])
+        assert status == 0, cell
+    return folder
+
+
+def copy_string(strings, cell, tmp_path):
+    shutil.copytree(strings / cell, tmp_path / cell)
+    return tmp_path / cell
+
+
+def move_segment(folder, cell, column, nm):
+    """Move the segment in a column of the row, counted from the left dummy, nm to the right."""
+    gds = folder / f"{cell}.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    segments = sorted(layout.cell(cell).each_inst(), key=lambda instance: instance.bbox().center().x)
+    segments[column].transform(db.Trans(round(nm / (layout.dbu * 1000)), 0))
+    layout.write(str(gds))
+
+
+def declare_ends(folder, cell, member, ends):
+    path = folder / f"{cell}.matched.json"
+    declaration = json.loads(path.read_text())
+    declaration["sets"][0]["members"][member]["ends"] = ends
+    path.write_text(json.dumps(declaration))
+
+
+@pytest.mark.parametrize("cell, order, units", [
+    ("tapped_string", ["R1", "R2"], 2),
+    ("tapped_string_reversed", ["R2", "R1"], 2),
+    ("tapped_rows", ["R1", "R2"], 2),
+    ("edge_taps", ["R1", "R2"], 4),
+])
+def test_built_string_with_taps_passes(strings, cell, order, units):
+    sets, _, failures = check_cell(cell, strings)
+    assert failures == []
+    assert [member.name for member in sets[0].members] == order
+    assert [len(member.pieces) for member in sets[0].members] == [units, units]
+    assert sets[0].worst_nm == pytest.approx(0, abs=1e-9)
+
+
+def test_built_string_with_a_segment_moved_to_the_limit_passes(strings, tmp_path):
+    # R1 has two equal segments, so moving one 10 nm moves its centroid 5 nm
+    move_segment(copy_string(strings, "tapped_string", tmp_path), "tapped_string", 1, 10)
+    sets, _, failures = check_cell("tapped_string", tmp_path)
+    assert sets[0].worst_nm == pytest.approx(5, abs=1e-6)
+    assert failures == []
+
+
+def test_built_string_with_a_segment_moved_past_the_limit_fails(strings, tmp_path):
+    move_segment(copy_string(strings, "tapped_string", tmp_path), "tapped_string", 1, 11)
+    sets, _, failures = check_cell("tapped_string", tmp_path)
+    assert [len(member.pieces) for member in sets[0].members] == [2, 2]
+    assert failures == ["tapped_string: set R has centroids R1 and R2 5.50 nm apart, more than 5 nm"]
+
+
+def test_built_centre_tap_shared_by_both_members_passes(strings):
+    sets, _, failures = check_cell("centre_tap", strings)
+    assert failures == []
+    assert [len(member.pieces) for member in sets[0].members] == [2, 2]
+
+
+@pytest.mark.parametrize("cell", ["centre_tap", "tapped_string"])
+@pytest.mark.parametrize("ends", [["A", "C"], ["C", "A"]], ids=["same_order", "reversed"])
+def test_built_members_with_one_pair_of_ends_cannot_be_told_apart(strings, tmp_path, cell, ends):
+    declare_ends(copy_string(strings, cell, tmp_path), cell, 1, ends)
+    with pytest.raises(GeometryError, match="members R1 and R2 of set R share their ends"):
+        check_cell(cell, tmp_path)
+
+
+@pytest.mark.parametrize("order", ["R1_R2", "R2_R1"])
+def test_drawn_string_with_taps_passes_in_both_orders(tmp_path, order):
+    cell, sets, rings = draw.resistor_string(f"taps_{order}", "ABBAABBA", taps=("NA1", "NA3", "NB2"))
+    if order == "R2_R1":
+        sets[0]["members"].reverse()
+    results, _, failures = check(tmp_path, (cell, sets, rings))
+    assert failures == []
+    assert {member.name: len(member.pieces) for member in results[0].members} == {"R1": 4, "R2": 4}
+
+
+def test_drawn_string_with_taps_off_centre_fails(tmp_path):
+    sets, _, failures = check(tmp_path, draw.resistor_string("taps_aabb", "AAAABBBB", taps=("NA2", "NB1")))
+    assert sets[0].worst_nm == pytest.approx(4 * 2000)
+    assert failures == ["taps_aabb: set R has centroids R1 and R2 8000.00 nm apart, more than 5 nm"]
+
+
+def test_tap_where_three_segments_meet_fails(tmp_path):
+    # a spur on the labelled joint NA1 makes it a branch, not a joint of R1 alone
+    case = draw.resistor_string("spur", "ABBA", taps=("NA1",), spur="NA1")
+    fails_with(tmp_path, case, r"spur: a resistor chain at .* reaches [AC] and NA1, which are not the ends "
+                               r"of one member of set R")
+
+
+def test_chain_that_stops_at_a_tap_fails(tmp_path):
+    case = draw.resistor_string("broken", "ABBA", taps=("NA1",), broken="NA1")
+    fails_with(tmp_path, case, r"broken: a resistor chain at .* reaches (A and NA1|C), which are not the ends")
+
+
+def test_tap_declared_as_the_end_of_another_member_fails(tmp_path):
+    cell, sets, rings = draw.resistor_string("claimed", "ABBA", taps=("NA1",))
+    sets[0]["members"][1]["ends"] = ["NA1", "B"]
+    fails_with(tmp_path, (cell, sets, rings), "reaches A and NA1, which are not the ends")
+
+
+def test_chain_that_fits_two_members_fails(tmp_path):
+    # the declaration refuses such a set, so the set goes to assign directly
+    cell, sets, _ = draw.resistor_string("twice", "ABBA", taps=("NA1",))
+    cell.write(tmp_path, sets, [])
+    sets[0]["members"][1]["ends"] = ["C", "A"]
+    layout = Layout(tmp_path / "twice" / "twice.gds", "twice")
+    with pytest.raises(GeometryError, match="the resistor chain from A to C could be R1 or R2 of set R"):
+        assign(layout, sets[0])
 
 
 # guard rings

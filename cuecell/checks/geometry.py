@@ -270,10 +270,18 @@ def assign(layout, entry):
                 if layout.name(net) == member.nets["top"] and under == {member.nets["bottom"]}:
                     member.pieces.append(plate)
     else:
-        for chain, nets in chains(layout):
-            for member in members:
-                if nets == set(member.nets["ends"]):
-                    member.pieces.extend(chain)
+        ends = {net for member in members for net in member.nets["ends"]}
+        for chain, reached in chains(layout, ends):
+            owners = [member for member in members if reached == set(member.nets["ends"])]
+            if len(owners) > 1:
+                raise GeometryError(f"{layout.cell}: the resistor chain from {' to '.join(sorted(reached))} could be "
+                                    f"{listed([member.name for member in owners], 'or')} of set {entry['name']}")
+            if owners:
+                owners[0].pieces.extend(chain)
+            elif reached & ends:
+                raise GeometryError(f"{layout.cell}: a resistor chain at {layout.um(chain[0].bbox().center())} "
+                                    f"reaches {listed(sorted(reached))}, which are not the ends of one member "
+                                    f"of set {entry['name']}")
 
     for member in members:
         if not member.pieces:
@@ -281,8 +289,12 @@ def assign(layout, entry):
     return members
 
 
-def chains(layout):
-    """Resistor bodies joined in series through unlabelled nets, with the labelled nets they reach."""
+def chains(layout, ends):
+    """Resistor bodies joined in series, each chain with the labelled nets where it ends.
+
+    Bodies join through every unlabelled net, and through a labelled net that is none of ends
+    and on which exactly two bodies meet, the tap of one resistor.
+    """
     segments = layout.segments()
     parent = list(range(len(segments)))
 
@@ -292,18 +304,35 @@ def chains(layout):
             index = parent[index]
         return index
 
-    first_on = {}
+    meeting = {}
     for index, (_, nets) in enumerate(segments):
         for net in nets:
-            if layout.name(net) is None:
-                parent[root(index)] = root(first_on.setdefault(net, index))
+            meeting.setdefault(net, []).append(index)
+
+    def joint(net):
+        name = layout.name(net)
+        if name is None:
+            return True
+        bodies = meeting[net]
+        return name not in ends and len(bodies) == 2 and bodies[0] != bodies[1]
+
+    for net, bodies in meeting.items():
+        if joint(net):
+            for index in bodies[1:]:
+                parent[root(index)] = root(bodies[0])
 
     groups = {}
     for index, (body, nets) in enumerate(segments):
         bodies, reached = groups.setdefault(root(index), ([], set()))
         bodies.append(body)
-        reached.update(layout.name(net) for net in nets if layout.name(net) is not None)
+        reached.update(layout.name(net) for net in nets if not joint(net))
     return list(groups.values())
+
+
+def listed(names, conjunction="and"):
+    if len(names) < 2:
+        return "".join(names)
+    return f"{', '.join(names[:-1])} {conjunction} {names[-1]}"
 
 
 def check_rings(layout, rings):

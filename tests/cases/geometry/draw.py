@@ -17,6 +17,7 @@ LI = (67, 20)
 LI_LABEL = (67, 5)
 MCON = (67, 44)
 MET1 = (68, 20)
+MET1_LABEL = (68, 5)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 VIA3 = (70, 44)
@@ -139,15 +140,18 @@ def gate_row(name, pattern, shifts=None):
     return cell, [mos_set("M", "gate", members)], [{"net": "VSS", "tap": "p"}]
 
 
-def resistor_string(name, pattern):
+def resistor_string(name, pattern, taps=(), spur=None, broken=None):
     """Two resistors of segments in series, A to C and C to B, placed from a pattern.
 
     Segments of one resistor alternate in direction, so that each joint lies at the top or at
-    the bottom of the row and is wired on its own metal1 track without a label.
+    the bottom of the row and is wired on its own metal1 track. Joint k of resistor A is NA<k>,
+    and a joint in taps is labelled on its track. The spur joint also reaches one more segment
+    beside the row, and the broken joint leaves out its second segment.
     """
     cell = Cell(name)
     ends = {"A": ("A", "C"), "B": ("C", "B")}
     slots = {letter: [slot for slot, other in enumerate(pattern) if other == letter] for letter in "AB"}
+    width = len(pattern) + (1 if spur else 0)
     tracks = 0
     for letter, places in slots.items():
         first, last = ends[letter]
@@ -157,13 +161,22 @@ def resistor_string(name, pattern):
             bottom, top = (start, stop) if index % 2 == 0 else (stop, start)
             cell.resistor(slot * 2000, 0, bottom, top)
         for index in range(len(places) - 1):
+            joint = f"N{letter}{index + 1}"
             at_top = index % 2 == 0
             y = 4500 if at_top else 500
             track = 6000 + 400 * tracks if at_top else -1000 - 400 * tracks
             tracks += 1
-            cell.joint([(places[index] * 2000 + 500, y), (places[index + 1] * 2000 + 500, y)], track)
+            points = [(places[index] * 2000 + 500, y), (places[index + 1] * 2000 + 500, y)]
+            if joint == broken:
+                points.pop()
+            if joint == spur:
+                cell.resistor(len(pattern) * 2000, 0, None, None)
+                points.append((len(pattern) * 2000 + 500, y))
+            cell.joint(points, track)
+            if joint in taps:
+                cell.label(MET1_LABEL, points[0][0], track, joint)
     reach = 400 * tracks + 1500
-    cell.ring(-2000, -1000 - reach, len(pattern) * 2000 + 1000, 6000 + reach, "VSS")
+    cell.ring(-2000, -1000 - reach, width * 2000 + 1000, 6000 + reach, "VSS")
     sets = [{"name": "R", "kind": "res", "told_apart_by": "ends", "members": [
         {"name": "R1", "ends": ["A", "C"], "body": "VSS"},
         {"name": "R2", "ends": ["C", "B"], "body": "VSS"}]}]
