@@ -745,8 +745,8 @@ A member of a set is found from its terminal nets:
        on the member's source and drain
    * - ``res``
      - each resistor body
-     - bodies joined in series through unlabelled nets, whose chain reaches
-       exactly the member's two ends
+     - bodies joined in series through unlabelled nets and the member's own
+       taps, whose chain reaches exactly the member's two ends
    * - ``pnp``
      - each emitter (diffusion under the pnp marker 82/44)
      - emitter net equal to the member's
@@ -757,6 +757,15 @@ A member of a set is found from its terminal nets:
 The centroid of a member is the area-weighted centroid of its devices, and the
 members of a set must lie within 5 nm of each other. The check reports the
 largest distance between two members of each set.
+
+A labelled net that is no declared end of the set, and on which exactly two
+bodies meet, is a tap inside one resistor and joins its two bodies, so a tap
+does not split a member. A chain that touches a declared end without running
+between the two ends of exactly one member fails, and members whose ends are
+the same pair of nets in either order, or a member with both ends on one net,
+are refused. An unlabelled net on which three or more bodies meet still joins
+them all, so a spur hung on one joint fails only through the centroid it moves,
+and matching spurs on both members would pass. LVS compares those devices.
 
 A guard ring is declared by its net and tap type. The ring is the largest
 polygon of merged tap of that type (p outside the n-well, n inside it) on that
