@@ -10,6 +10,7 @@ from cuecell.layout.cells import pair_in_ring
 from cuecell.layout.kit import mos
 from cuecell.layout.magic import MagicError, TclScript
 from cuecell.netlist import Device
+from cuecell.layout.pair import PAD_ENTRY
 
 from magfile import read_mag
 
@@ -70,7 +71,9 @@ def test_every_device_kind_builds_clean(model, pattern, tmp_path):
     assert (channel[1] + channel[3]) // 2 == kind.channel_centre
     pads = [rect for rect in layers["metal1"] if rect[3] <= channel[1]]
     assert min(rect[1] for rect in pads) == channel[1] - kind.pad_far
-    assert max(rect[3] for rect in pads) == channel[1] - kind.pad_near
+
+    # a gate strip entering the pad from its track stops inside it
+    assert max(rect[3] for rect in pads) > channel[1] - kind.pad_far + PAD_ENTRY
 
 
 def test_unknown_layer_fails_with_magics_message(tmp_path):

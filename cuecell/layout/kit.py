@@ -27,7 +27,6 @@ class Mos:
     # generator offsets in dbu, read from saved unit cells drawn with topc 0 botc 1
     channel_centre: int
     pad_far: int
-    pad_near: int
 
     @property
     def gencell(self):
@@ -35,10 +34,10 @@ class Mos:
 
 
 MOS = {
-    "nfet_01v8": Mos("nfet_01v8", "n", 0.42, 0.15, 31, 78, 32),
-    "nfet_01v8_lvt": Mos("nfet_01v8_lvt", "n", 0.42, 0.15, 31, 78, 32),
-    "pfet_01v8": Mos("pfet_01v8", "p", 0.42, 0.15, 36, 87, 41),
-    "pfet_01v8_lvt": Mos("pfet_01v8_lvt", "p", 0.42, 0.35, 36, 87, 41),
+    "nfet_01v8": Mos("nfet_01v8", "n", 0.42, 0.15, 31, 78),
+    "nfet_01v8_lvt": Mos("nfet_01v8_lvt", "n", 0.42, 0.15, 31, 78),
+    "pfet_01v8": Mos("pfet_01v8", "p", 0.42, 0.15, 36, 87),
+    "pfet_01v8_lvt": Mos("pfet_01v8_lvt", "p", 0.42, 0.35, 36, 87),
 }
 
 

@@ -10,6 +10,8 @@ DIFF_EXTENSION = 58
 DIFF_GAP = 54
 STRIP_OFFSET = 29
 TAP = 82
+# strips end this far inside the pad they reach
+PAD_ENTRY = 10
 
 
 @dataclass(frozen=True)
@@ -150,14 +152,14 @@ def draw_rows(script, rows, rail):
             channel_bottom = channel_top - row.w
             gates, y = stack(signal_gates + [rail], channel_bottom - kind.pad_far)
             origin = channel_bottom - kind.channel_centre + half_w
-            sd_end, gate_end = channel_top, channel_bottom - kind.pad_near
+            sd_end, gate_end = channel_top, channel_bottom - kind.pad_far
         else:
             gates, y = stack([rail] + signal_gates, y)
             channel_top = y - MARGIN - kind.pad_far
             channel_bottom = channel_top - row.w
             sd, y = stack(signal_sd + [rail], channel_bottom)
             origin = channel_top + kind.channel_centre - half_w
-            sd_end, gate_end = channel_bottom, channel_top + kind.pad_near
+            sd_end, gate_end = channel_bottom, channel_top + kind.pad_far
 
         for net, centre in list(sd.items()) + list(gates.items()):
             tracks.append((net, centre))
@@ -175,11 +177,13 @@ def draw_rows(script, rows, rail):
             y = top - TAP
 
     # units' source, drain and gate strips with a via at their track
+    # Each strip ends just inside the edge of its pad that faces the track. A gate strip run on
+    # through its pad comes within met1.2 of the source and drain pads at L under 0.35 um.
     for x, end, centre in strips:
         if centre < end:
-            paint("metal1", (x - STRIP // 2, centre - VIA_PAD // 2, x + STRIP // 2, end + 10))
+            paint("metal1", (x - STRIP // 2, centre - VIA_PAD // 2, x + STRIP // 2, end + PAD_ENTRY))
         else:
-            paint("metal1", (x - STRIP // 2, end - 10, x + STRIP // 2, centre + VIA_PAD // 2))
+            paint("metal1", (x - STRIP // 2, end - PAD_ENTRY, x + STRIP // 2, centre + VIA_PAD // 2))
         via(paint, x, centre)
 
     # connector columns for nets with several tracks

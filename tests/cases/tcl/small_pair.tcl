@@ -31,7 +31,7 @@ if {[catch {
     paint metal1
     box 53 -126 105 -74
     paint via1
-    box -23 -610 23 -422
+    box -23 -610 23 -468
     paint metal1
     box -26 -610 26 -546
     paint metal1
@@ -49,7 +49,7 @@ if {[catch {
     paint metal1
     box 323 -126 375 -74
     paint via1
-    box 247 -610 293 -422
+    box 247 -610 293 -468
     paint metal1
     box 244 -610 296 -546
     paint metal1
@@ -67,7 +67,7 @@ if {[catch {
     paint metal1
     box 593 -126 645 -74
     paint via1
-    box 517 -610 563 -422
+    box 517 -610 563 -468
     paint metal1
     box 514 -610 566 -546
     paint metal1
@@ -85,7 +85,7 @@ if {[catch {
     paint metal1
     box 863 -126 915 -74
     paint via1
-    box 787 -610 833 -422
+    box 787 -610 833 -468
     paint metal1
     box 784 -610 836 -546
     paint metal1
@@ -103,7 +103,7 @@ if {[catch {
     paint metal1
     box 53 -1844 105 -1792
     paint via1
-    box -23 -1256 23 -828
+    box -23 -1210 23 -828
     paint metal1
     box -26 -892 26 -828
     paint metal1
@@ -121,7 +121,7 @@ if {[catch {
     paint metal1
     box 323 -1604 375 -1552
     paint via1
-    box 247 -1256 293 -948
+    box 247 -1210 293 -948
     paint metal1
     box 244 -1012 296 -948
     paint metal1
@@ -139,7 +139,7 @@ if {[catch {
     paint metal1
     box 593 -1724 645 -1672
     paint via1
-    box 517 -1256 563 -1068
+    box 517 -1210 563 -1068
     paint metal1
     box 514 -1132 566 -1068
     paint metal1
@@ -157,7 +157,7 @@ if {[catch {
     paint metal1
     box 863 -1844 915 -1792
     paint via1
-    box 787 -1256 833 -828
+    box 787 -1210 833 -828
     paint metal1
     box 784 -892 836 -828
     paint metal1
@@ -175,7 +175,7 @@ if {[catch {
     paint metal1
     box 53 -2224 105 -2172
     paint via1
-    box -23 -2948 23 -2520
+    box -23 -2948 23 -2566
     paint metal1
     box -26 -2948 26 -2884
     paint metal1
@@ -193,7 +193,7 @@ if {[catch {
     paint metal1
     box 323 -2104 375 -2052
     paint via1
-    box 247 -2828 293 -2520
+    box 247 -2828 293 -2566
     paint metal1
     box 244 -2828 296 -2764
     paint metal1
@@ -211,7 +211,7 @@ if {[catch {
     paint metal1
     box 593 -1984 645 -1932
     paint via1
-    box 517 -2708 563 -2520
+    box 517 -2708 563 -2566
     paint metal1
     box 514 -2708 566 -2644
     paint metal1
@@ -229,7 +229,7 @@ if {[catch {
     paint metal1
     box 863 -2224 915 -2172
     paint via1
-    box 787 -2948 833 -2520
+    box 787 -2948 833 -2566
     paint metal1
     box 784 -2948 836 -2884
     paint metal1
@@ -247,7 +247,7 @@ if {[catch {
     paint metal1
     box 53 -3702 105 -3650
     paint via1
-    box -23 -3354 23 -3166
+    box -23 -3308 23 -3166
     paint metal1
     box -26 -3230 26 -3166
     paint metal1
@@ -265,7 +265,7 @@ if {[catch {
     paint metal1
     box 323 -3702 375 -3650
     paint via1
-    box 247 -3354 293 -3166
+    box 247 -3308 293 -3166
     paint metal1
     box 244 -3230 296 -3166
     paint metal1
@@ -283,7 +283,7 @@ if {[catch {
     paint metal1
     box 593 -3702 645 -3650
     paint via1
-    box 517 -3354 563 -3166
+    box 517 -3308 563 -3166
     paint metal1
     box 514 -3230 566 -3166
     paint metal1
@@ -301,7 +301,7 @@ if {[catch {
     paint metal1
     box 863 -3702 915 -3650
     paint via1
-    box 787 -3354 833 -3166
+    box 787 -3308 833 -3166
     paint metal1
     box 784 -3230 836 -3166
     paint metal1
