@@ -16,6 +16,31 @@ def load_layout_script(path):
     return module
 
 
+def draw_cell(cell, script_path, spice, out):
+    """Draw one cell into its folder, which a failure leaves without a GDS, cell or declaration."""
+    try:
+        cells = load_layout_script(script_path).CELLS
+        if cell not in cells:
+            raise ParameterError("cell", f"{script_path} draws no cell '{cell}'")
+        devices = netlist.read_devices(spice, cell)
+        ports = netlist.ports(spice, cell)
+        script, declaration = cells[cell](devices, ports)
+    except BaseException:
+        # an earlier build's views no longer match the inputs
+        for path in Path(out).glob("*"):
+            if path.suffix in (".gds", ".mag") or path.name == f"{cell}.matched.json":
+                path.unlink()
+        raise
+
+    gds = magic.run(script, out)
+    try:
+        write_declaration(declaration, Path(out) / f"{cell}.matched.json")
+    except BaseException:
+        magic.clear(out, keep=(f"{script.cell}.tcl", magic.LOG))
+        raise
+    return gds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cuecell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,14 +61,7 @@ def main(argv=None):
 
         spice = args.netlist or Path("build/xschem") / f"{args.cell}.spice"
         out = args.out or Path("build/layout") / args.cell
-        cells = load_layout_script(args.script).CELLS
-        if args.cell not in cells:
-            raise ParameterError("cell", f"{args.script} draws no cell '{args.cell}'")
-        devices = netlist.read_devices(spice, args.cell)
-        ports = netlist.ports(spice, args.cell)
-        script, declaration = cells[args.cell](devices, ports)
-        gds = magic.run(script, out)
-        write_declaration(declaration, out / f"{args.cell}.matched.json")
+        gds = draw_cell(args.cell, args.script, spice, out)
         print(gds)
         return 0
     except (ParameterError, magic.MagicError, netlist.NetlistError) as error:

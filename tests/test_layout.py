@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
+import cuecell.__main__ as command
 from cuecell.layout import magic
 from cuecell.layout.cells import pair_in_ring
 from cuecell.layout.kit import mos
 from cuecell.layout.magic import MagicError, TclScript
-from cuecell.netlist import Device
 from cuecell.layout.pair import PAD_ENTRY
+from cuecell.netlist import Device
 
 from magfile import read_mag
 
@@ -97,6 +98,49 @@ def test_tcl_error_fails(tmp_path):
         magic.run(script, tmp_path / "broken")
 
 
+# what a failed build leaves
+
+def views(folder):
+    return sorted(path.name for path in folder.iterdir() if path.suffix in (".gds", ".mag", ".json"))
+
+
+def test_drc_failure_leaves_no_views(tmp_path):
+    script = TclScript("narrow")
+    script.paint("metal1", (0, 0, 20, 200))
+    with pytest.raises(MagicError, match="met1.1"):
+        magic.run(script, tmp_path / "narrow")
+    assert views(tmp_path / "narrow") == []
+    assert "met1.1" in (tmp_path / "narrow" / "magic.out").read_text()
+    assert (tmp_path / "narrow" / "narrow.tcl").is_file()
+
+
+def test_drc_failure_of_a_pair_leaves_no_unit_cells(tmp_path):
+    script, _ = small_pair()
+    script.paint("metal1", (0, 0, 20, 200))
+    with pytest.raises(MagicError, match="Magic DRC errors"):
+        magic.run(script, tmp_path / "small_pair")
+    assert views(tmp_path / "small_pair") == []
+
+
+def test_tcl_error_leaves_no_views(tmp_path):
+    script = TclScript("broken")
+    script.paint("metal1", (0, 0, 100, 200))
+    script.add("no_such_command 1 2")
+    with pytest.raises(MagicError, match="no_such_command"):
+        magic.run(script, tmp_path / "broken")
+    assert views(tmp_path / "broken") == []
+
+
+def test_error_after_magic_leaves_no_views(tmp_path, monkeypatch):
+    def broken(gds):
+        raise MagicError(f"{gds}: broken GDS record at byte 6")
+
+    monkeypatch.setattr(magic, "clear_dates", broken)
+    with pytest.raises(MagicError, match="broken GDS record"):
+        magic.run(small_pair()[0], tmp_path / "small_pair")
+    assert views(tmp_path / "small_pair") == []
+
+
 def test_missing_magic_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MagicError, match="magic is not on PATH"):
@@ -157,6 +201,46 @@ def test_cell_builds_twice_the_same(cell, tmp_path):
     assert first.is_file() and first.stat().st_size > 0
     assert first.read_bytes() == second.read_bytes()
     assert (tmp_path / "first" / f"{cell}.matched.json").is_file()
+
+
+FAILED_BUILD = ROOT / "tests" / "cases" / "failed_build"
+
+
+def strap(netlist, out):
+    return command.main(["layout", "strap", "--script", str(FAILED_BUILD / "layout.py"),
+                 "--netlist", str(FAILED_BUILD / netlist), "--out", str(out)])
+
+
+def test_layout_command_writes_every_view(tmp_path):
+    assert strap("wide.spice", tmp_path / "strap") == 0
+    assert views(tmp_path / "strap") == ["strap.gds", "strap.mag", "strap.matched.json"]
+
+
+def test_layout_command_failing_drc_leaves_no_views(tmp_path, capsys):
+    out = tmp_path / "strap"
+    assert strap("wide.spice", out) == 0
+    assert strap("narrow.spice", out) == 1
+    assert "met1.1" in capsys.readouterr().err
+    assert views(out) == []
+    assert sorted(path.name for path in out.iterdir()) == ["magic.out", "strap.tcl"]
+
+
+def test_layout_command_failing_after_magic_leaves_no_views(tmp_path, monkeypatch):
+    def full(declaration, path):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(command, "write_declaration", full)
+    with pytest.raises(OSError, match="No space left"):
+        strap("wide.spice", tmp_path / "strap")
+    assert views(tmp_path / "strap") == []
+
+
+def test_layout_command_refusing_a_cell_removes_its_earlier_views(tmp_path):
+    out = tmp_path / "strap"
+    assert strap("wide.spice", out) == 0
+    (out / "sky130_fd_pr__nfet_01v8_UNIT.mag").write_text("magic\n")
+    assert strap("missing.spice", out) == 1
+    assert views(out) == []
 
 
 def test_unknown_cell_fails(tmp_path):

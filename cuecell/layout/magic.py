@@ -11,6 +11,7 @@ class MagicError(RuntimeError):
 
 
 DONE = "cuecell-done"
+LOG = "magic.out"
 DRC_COUNT = "cuecell-drc-count"
 
 # messages Magic prints on stderr in a good batch run
@@ -126,17 +127,37 @@ def run(script, run_dir):
     tcl = run_dir / f"{script.cell}.tcl"
     tcl.write_text(script.text(gds.name))
 
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name],
-        cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run_dir / "magic.out").write_text(result.stdout + result.stderr)
-    check_output(result.stdout, result.stderr, script.cell)
-    if result.returncode != 0:
-        raise MagicError(f"{script.cell}: magic exited with {result.returncode}\n{tail(result.stderr)}")
-    if not gds.is_file():
-        raise MagicError(f"{script.cell}: magic wrote no GDS")
-    clear_dates(gds)
+    # Magic writes the GDS and saves the cells before the DRC verdict is read, so a failed
+    # run removes them and keeps only the script and Magic's log
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name],
+            cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        (run_dir / LOG).write_text(result.stdout + result.stderr)
+        check_output(result.stdout, result.stderr, script.cell)
+        if result.returncode != 0:
+            raise MagicError(f"{script.cell}: magic exited with {result.returncode}\n{tail(result.stderr)}")
+        if not gds.is_file():
+            raise MagicError(f"{script.cell}: magic wrote no GDS")
+        clear_dates(gds)
+    except BaseException:
+        clear(run_dir, keep=(tcl.name, LOG))
+        raise
     return gds
+
+
+def clear(run_dir, keep=()):
+    """Delete everything in a build folder except the files named in keep."""
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        return
+    for path in run_dir.iterdir():
+        if path.name in keep:
+            continue
+        if path.is_dir() and not path.is_symlink():
+            shutil.rmtree(path)
+        else:
+            path.unlink()
 
 
 def check_output(stdout, stderr, cell):
