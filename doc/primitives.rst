@@ -90,6 +90,28 @@ beside it at both ends, so every diffusion lies within the unit width and one
 gate channel of a tap, well inside the 15 µm of rule LU.2 for the sizes drawn
 here.
 
+Every source, drain and gate strip ends 50 nm inside the pad it reaches, on
+the side that faces its track. The generator's gate pad of an nfet lies
+0.16 µm from the source and drain pads, and a gate strip run on through it came
+within met1.2 of them at every L below 0.35 µm. The pair and the mirror draw
+every size they accept clean in Magic's full rules, down to W 0.42 µm and
+L 0.15 µm (L 0.35 µm for ``pfet_01v8_lvt``). A scan of the four kinds at seven
+widths from 0.42 to 12.5 µm and eleven lengths from 0.15 to 20 µm drew all 560
+accepted pairs and mirrors clean. ``signoff/limit_cases.toml`` signs off
+nfet_01v8 and nfet_01v8_lvt pairs and 1:2:2:2 cascode mirrors at the least
+size, drawn from ``tests/cases/limit_cells``.
+
+In the limit mirrors the source track of the one-unit reference carries half
+the current of the two-unit outputs, so the wire resistance of the shared
+tracks parts the members as the current rises. The limit testbench runs about
+1 µA a unit at tt and reads 0.078 % at ff_cold. At 2.2 µA a unit the same
+cells read 0.087 % at tt and 0.17 % at ff_cold, over the 0.1 % row, and with
+capacitance-only extraction exactly 0 %. A ratioed mirror at a few µA a unit
+must therefore have its source routing sized for the ratio.
+
+A build that fails, in Magic or after it, removes its GDS, its ``.mag`` files
+and its declaration, and keeps the Tcl script and ``magic.out``.
+
 Matched sets
 ~~~~~~~~~~~~
 
