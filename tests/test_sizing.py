@@ -274,3 +274,9 @@ def test_wide_triode_device(design, tmp_path):
 
     assert supply > 100e-6
     assert gm_low > 10e-6
+
+
+def test_study_reads_the_project_folders():
+    assert study.ROOT == ROOT
+    assert study.PARAMETERS == PARAMETERS
+    assert study.BENCHES.is_dir()

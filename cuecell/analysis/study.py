@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import loop, sizing, spice, wake
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CORE = ROOT / "build" / "xschem" / "gm_core.spice"
 SUBCELLS = [(ROOT / "build" / "xschem" / f"{cell}.spice", cell) for cell in (
     "gm_input_pair", "gm_regulator_pair", "gm_pmos_mirror", "gm_nmos_mirror", "gm_io_sources")]
