@@ -208,7 +208,7 @@ FAILED_BUILD = ROOT / "tests" / "cases" / "failed_build"
 
 def strap(netlist, out):
     return command.main(["layout", "strap", "--script", str(FAILED_BUILD / "layout.py"),
-                 "--netlist", str(FAILED_BUILD / netlist), "--out", str(out)])
+                         "--netlist", str(FAILED_BUILD / netlist), "--out", str(out)])
 
 
 def test_layout_command_writes_every_view(tmp_path):
