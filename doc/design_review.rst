@@ -436,6 +436,27 @@ numbering of the second review, and the third wake-up design of the core
        ``tests/test_wake.py``. The step on Y at the PD edge is -11 to
        +3 mV.
 
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 10 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Rows missed at crossings
+     - gm_low at 85 °C with ff and with tt devices, gm_high at ss -40 °C and
+       1.62 V, and the sleeping current at ff 85 °C.
+     - A (gm_low, supply_current_off)
+     - None yet
+     - ``cuecell:crossing_study``
+
 Not yet run
 -----------
 
