@@ -451,11 +451,12 @@ Crossings
      - Covered by
    * - 20
      - Rows missed at crossings
-     - gm_low at 85 °C with ff and with tt devices, gm_high at ss -40 °C and
-       1.62 V, and the sleeping current at ff 85 °C.
+     - Gm and sleeping-current runs of the core, primitive cells extracted,
+       at crossings the study never ran. The failing cases are listed under
+       ``cuecell:crossing_study``.
      - A (gm_low, supply_current_off)
      - None yet
-     - ``cuecell:crossing_study``
+     - The crossing study, not run yet
 
 Not yet run
 -----------
